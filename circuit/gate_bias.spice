@@ -1,0 +1,50 @@
+* ---------------------------------------------------------------------------
+* gate_bias.spice  coupling capacitor, replica bias, drive-loss pull-down
+* ---------------------------------------------------------------------------
+.subckt gate_bias DRV GATE BIAS_EN VDD12 VSS
+
+* coupling capacitor, 3 x 5.95 pF, about 8x the switch gate
+* MINUS is the bottom plate (Metal5): it goes on DRV, the driven side
+XC1 GATE DRV cap_cmim w=63u l=63u
+XC2 GATE DRV cap_cmim w=63u l=63u
+XC5 GATE DRV cap_cmim w=63u l=63u
+* bottom plate to substrate, estimate (3% of Cc)
+Cbottom DRV VSS 540f
+
+* gate bias from a diode-connected replica of the switch: Vb = Vth + 0.25 V,
+* about 0.8 V, so the gate's low level tracks the switch's own threshold
+* and Vb does not fall with the 1.2 V rail at the slow corners
+* The top switch follows BIAS_EN and the drive detector together, so the
+* pull-down never fights the bias after a loss of drive.
+XM1 top  off VDD12 VDD12 sg13_lv_pmos w=90u l=0.13u ng=18
+* 1.2 mA: about 330 ohm with the switch on
+XR1 top  vbias VSS rppd w=4u l=4.6u
+* replica, 200 um at L 0.45 um: 1/gm about 80 ohm
+XM11 vbias vbias VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
+* 3.75 pF holds vbias against the gate's RF through the series resistor
+XC6 vbias VSS cap_cmim w=50u l=50u
+* series resistor, about 100 ohm: Rth(Cc+Cg) about 3.5 ns
+XR2 vbias GATE VSS rppd w=4u l=1.5u
+
+* drive detector, DRV-clocked charge pump into a leaky hold node
+* Switches clocked by DRV stand in for diodes: a threshold drop out of a
+* 1.08 V swing would leave the hold level under the NAND threshold.
+XM2 drvb DRV VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u ng=1
+XM3 drvb DRV VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
+XC3 pump drvb cap_cmim w=7u l=7u
+XM4 pump DRV VSS   VSS   sg13_lv_nmos w=2u l=0.13u ng=1
+XM5 hold DRV pump  VDD12 sg13_lv_pmos w=8u l=0.13u ng=2
+
+* hold 0.1 pF, 25 kohm: 0.8 V running at tt, trips in about 3 ns
+XC4 hold VSS cap_cmim w=8.2u l=8.2u
+XR3 hold VSS VSS rppd w=0.5u l=48u
+
+* off = NAND(hold, BIAS_EN)
+XM6 off  hold    VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u ng=1
+XM7 off  BIAS_EN VDD12 VDD12 sg13_lv_pmos w=4u l=0.13u ng=1
+XM8 off  hold    nmid  VSS   sg13_lv_nmos w=4u l=0.13u ng=1
+XM9 nmid BIAS_EN VSS   VSS   sg13_lv_nmos w=4u l=0.13u ng=1
+
+* gate pull-down, hv: GATE swings -0.2..1.5 V
+XM10 GATE off VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+.ends gate_bias
