@@ -21,11 +21,11 @@ Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p 164.836p 409.836p)
 Rrf rf_s rfin 50
 
 * controls, 200 ps edges; enable steps are 5 ns apart (the sequencer's order, shorter than its clock)
-Vdrv_en  drv_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 57.5n {vdd} 57.7n 0)
-Vdet_en  det_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 57.5n {vdd} 57.7n 0)
-Vbias_en bias_en 0 pwl(0 0 5.5n 0 5.7n {vdd} 52.5n {vdd} 52.7n 0)
+Vdrv_en  drv_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 61.5n {vdd} 61.7n 0)
+Vdet_en  det_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 61.5n {vdd} 61.7n 0)
+Vbias_en bias_en 0 pwl(0 0 5.5n 0 5.7n {vdd} 56.5n {vdd} 56.7n 0)
 Vtm_on   tm_on   0 pwl(0 0 0.5n 0 0.7n {vdd})
-Vtm_sel  tm_sel  0 pwl(0 0 0.5n 0 0.7n {vdd} 41.5n {vdd} 41.7n 0)
+Vtm_sel  tm_sel  0 pwl(0 0 0.5n 0 0.7n {vdd} 45.5n {vdd} 45.7n 0)
 
 * pad and 50 ohm load
 Cpad  rfout 0 150f
@@ -40,19 +40,19 @@ Ctester test 0 1p
 .options method=gear reltol=1e-4
 
 .control
-tran 1p 65n 0 2p
+tran 1p 69n 0 2p
 
 * fundamental and second harmonic at the load, windows A and B of 20 cycles
 let c1 = v(rfout)*cos(2*pi*2.44e9*time)
 let s1 = v(rfout)*sin(2*pi*2.44e9*time)
 let c2 = v(rfout)*cos(4*pi*2.44e9*time)
 let s2 = v(rfout)*sin(4*pi*2.44e9*time)
-meas tran a1_a integ c1 from=25n to=33.19672n
-meas tran b1_a integ s1 from=25n to=33.19672n
-meas tran a1_b integ c1 from=33.19672n to=41.39344n
-meas tran b1_b integ s1 from=33.19672n to=41.39344n
-meas tran a2_b integ c2 from=33.19672n to=41.39344n
-meas tran b2_b integ s2 from=33.19672n to=41.39344n
+meas tran a1_a integ c1 from=29n to=37.19672n
+meas tran b1_a integ s1 from=29n to=37.19672n
+meas tran a1_b integ c1 from=37.19672n to=45.39344n
+meas tran b1_b integ s1 from=37.19672n to=45.39344n
+meas tran a2_b integ c2 from=37.19672n to=45.39344n
+meas tran b2_b integ s2 from=37.19672n to=45.39344n
 let v1_a = 2*sqrt(a1_a^2 + b1_a^2)/8.19672e-9
 let v1_b = 2*sqrt(a1_b^2 + b1_b^2)/8.19672e-9
 let v2_b = 2*sqrt(a2_b^2 + b2_b^2)/8.19672e-9
@@ -65,28 +65,28 @@ let settle_db = abs(20*log10(v1_b/v1_a))
 let p_drain = -v(vdrain)*i(vdrain_src)
 let p_12 = -v(vdd12)*i(vdd12_src)
 let p_rf = -v(rfin)*i(vrf)
-meas tran pdrain_w avg p_drain from=33.19672n to=41.39344n
-meas tran p12_w avg p_12 from=33.19672n to=41.39344n
-meas tran pin_w avg p_rf from=33.19672n to=41.39344n
+meas tran pdrain_w avg p_drain from=37.19672n to=45.39344n
+meas tran p12_w avg p_12 from=37.19672n to=45.39344n
+meas tran pin_w avg p_rf from=37.19672n to=45.39344n
 let pdc_mw = (pdrain_w + p12_w)*1e3
 let de_pct = 100*pout_w/pdrain_w
 let pae_pct = 100*(pout_w - pin_w)/pdrain_w
 
 * switch stress over the whole run, disable segment included
 let vgd = v(xpa.drain) - v(xpa.gate)
-meas tran vpeak_v max v(xpa.drain) from=0 to=65n
-meas tran vds_max_v max v(xpa.drain) from=0 to=65n
-meas tran vgd_max_v max vgd from=0 to=65n
+meas tran vpeak_v max v(xpa.drain) from=0 to=69n
+meas tran vds_max_v max v(xpa.drain) from=0 to=69n
+meas tran vgd_max_v max vgd from=0 to=69n
 
 * gate levels and drain voltage at turn-on (gate through 0.65 V, the nominal threshold), window B
-meas tran vgate_lo_v min v(xpa.gate) from=33.19672n to=41.39344n
-meas tran vgate_hi_v max v(xpa.gate) from=33.19672n to=41.39344n
-meas tran t_on when v(xpa.gate)=0.65 rise=last from=33.19672n to=41.39344n
+meas tran vgate_lo_v min v(xpa.gate) from=37.19672n to=45.39344n
+meas tran vgate_hi_v max v(xpa.gate) from=37.19672n to=45.39344n
+meas tran t_on when v(xpa.gate)=0.65 rise=last from=37.19672n to=45.39344n
 meas tran zvs_v find v(xpa.drain) at=$&t_on
 
 * detector read at the test pin: VDET, then VREP after the mux turns
-meas tran vtest_det avg v(test) from=38.4n to=41.4n
-meas tran vtest_rep avg v(test) from=49n to=52n
+meas tran vtest_det avg v(test) from=42.4n to=45.4n
+meas tran vtest_rep avg v(test) from=53n to=56n
 let pdet_w = ((vtest_det - vtest_rep)/kdet)^2/100
 let det_err_db = abs(10*log10(pdet_w/pout_w))
 

@@ -16,15 +16,15 @@ Cbottom DRV VSS 540f
 * and Vb does not fall with the 1.2 V rail at the slow corners
 * The top switch follows BIAS_EN and the drive detector together, so the
 * pull-down never fights the bias after a loss of drive.
-XM1 top  off VDD12 VDD12 sg13_lv_pmos w=90u l=0.13u ng=18
-* 1.2 mA: about 330 ohm with the switch on
-XR1 top  vbias VSS rppd w=4u l=4.6u
-* replica, 200 um at L 0.45 um: 1/gm about 80 ohm
-XM11 vbias vbias VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
-* 3.75 pF holds vbias against the gate's RF through the series resistor
-XC6 vbias VSS cap_cmim w=50u l=50u
-* series resistor, about 100 ohm: Rth(Cc+Cg) about 3.5 ns
-XR2 vbias GATE VSS rppd w=4u l=1.5u
+XM1 top  off VDD12 VDD12 sg13_lv_pmos w=180u l=0.13u ng=36
+* 2.7 mA: 150 ohm with the switch on, so Cc charges in a few ns at start-up
+XR1 top  vbias VSS rppd w=8u l=4.3u
+* replica, 450 um at L 0.45 um: 1/gm about 45 ohm
+XM11 vbias vbias VSS VSS sg13_hv_nmos w=450u l=0.45u ng=45
+* 2 pF holds vbias against the gate's RF through the series resistor
+XC6 vbias VSS cap_cmim w=36.5u l=36.5u
+* series resistor, about 50 ohm: Rth(Cc+Cg) about 2 ns settled, 4 ns at start-up
+XR2 vbias GATE VSS rppd w=8u l=1.5u
 
 * drive detector, DRV-clocked charge pump into a leaky hold node
 * Switches clocked by DRV stand in for diodes: a threshold drop out of a
@@ -46,5 +46,8 @@ XM8 off  hold    nmid  VSS   sg13_lv_nmos w=4u l=0.13u ng=1
 XM9 nmid BIAS_EN VSS   VSS   sg13_lv_nmos w=4u l=0.13u ng=1
 
 * gate pull-down, hv: GATE swings -0.2..1.5 V
+* 3 x 80 um: Cc and the bias capacitor discharge with about 2.5 ns at ss_hot
 XM10 GATE off VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+XM12 GATE off VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
+XM13 GATE off VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8
 .ends gate_bias

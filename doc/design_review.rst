@@ -1,0 +1,100 @@
+===========================
+anaverra design review
+===========================
+
+The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11). The table keeps
+each failing case, its severity, the fix and the run that covers it. Figures are from the schematic (transistors,
+generated coil models, estimated wire loads); the runs are named as in ``signoff/anaverra.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - Gate low level at the switch threshold: with the gate mean near 1.0 V the low level plus the Cgd kick at
+       the drain peak reaches the hv threshold at ff_cold, and the switch conducts with about 3 V across it.
+       The threshold is lower than the plan assumed: 0.53 V at ff_cold, 0.55 V at tt (DC sweep at
+       100 nA W/L and 3 V).
+     - serious
+     - Vb comes from a diode-connected replica of the switch (Vb about Vth + 0.25 V) instead of a divider of the
+       1.2 V rail. The low level is 0.25 V at ff_cold, 0.28 V under the threshold; 0.35 V on the gate with 3 V
+       on the drain draws 1 to 2 uA.
+     - ``pa`` at every corner (vgate_lo_v, de_pct); ``switch_rc`` ioff_ma. The ff_hot crossing is not run yet.
+   * - R2
+     - A 2 to 4 nH feed is not a choke: peak drain voltage above 3.4 V and H2 of -22 to -25 dBc with the
+       calculator's C1.
+     - serious
+     - Feed coil of 5 nH (6.2 nH effective, X about 6 RL) on a 30 um track, q reported by the calculator;
+       C1 and C2 retuned in simulation; H2 carried by a trap (R10). Peak drain voltage 2.58 V at ff_cold and
+       0.88 V; H2 -33.5 dBc or better.
+     - ``pa`` at every corner: vpeak_v, h2_dbc, zvs_v; calculator tests of q.
+   * - R3
+     - Duty 0.4 and series coil loss move the design point: 24.5 to 27.4 ohm at the switch and 4.9 to 7.1 dBm at
+       ss_hot.
+     - serious
+     - Duty 0.5 (49.8 to 51.0% at the gate over corners); the L-network is designed for RL less the coils'
+       series resistance.
+     - Calculator test of the lossy L-network; ``drv_edge`` duty_pct; ``pa`` pout_dbm at ss_hot.
+   * - R4
+     - Last driver stage too small for the switch gate: 100 to 150 ps edges and 20 to 40% turn-off loss.
+     - serious
+     - drv_last output stage Wp 960 / Wn 390 um, predriver 288 / 105 um, 50 pF local decoupling.
+       58 ps at ss_hot.
+     - ``drv_edge`` edge_ps <= 65 at every corner (project row drv_edge).
+   * - R5
+     - Gate bias never settles inside the run; CI time far over budget.
+     - serious
+     - Bias source of about 150 ohm at start-up and 100 ohm settled, so Cc settles in about 20 ns; figures in
+       the second of two 20-cycle windows; pa runs 65 ns.
+     - Project row settle (settle_db <= 0.05); CI wall time in the closing record of the landing.
+   * - R6
+     - Loss of drive with EN high leaves the switch biased at Vb: about 32 mA and a biased switch with gain.
+     - serious
+     - Drive-activity detector (DRV-clocked charge pump) ANDed with BIAS_EN turns the bias off and three hv
+       pull-downs take the gate under 0.2 V within 9.6 ns at ss (6.6 ns at tt).
+     - ``idle`` at every corner: out_dbm (locked), idrain_ma and vds_max_v (project rows); ``bias_check``
+       pulldown_ns.
+   * - R7
+     - Switch rating: the hv model card allows 3.0 V drain-source and drain-gate at L 0.45 um; disable and
+       drive loss were never measured.
+     - serious
+     - Duty 0.5, lossy network; pa has a disable segment. 2.58 V and 2.42 V at ff_cold, 0.88 V; 2.76 V in
+       idle at ff_cold, 0.88 V.
+     - Project rows vds_max, vgd_max (``pa``, whole run) and idle_vds at 0.88 V at every corner.
+   * - R8
+     - Detector rectification deficit grows with temperature and is not cancelled by the replica: -1.2 to
+       -1.6 dB at ss_hot, 0.72 V.
+     - serious
+     - PMOS follower with its bulk on its source (unity gain), replica of equal size at N times the follower's
+       current (N = 3, see R11), one calibration constant K from tt at 0.8 V.
+     - ``pa`` det_err_db at every corner and drain rail end; det_mismatch (10 samples); ``det_transfer``.
+   * - R9
+     - Switch budget: Ron 2.2 ohm needs a Coss above C1.
+     - serious
+     - W 2400 um: Ron 1.8 ohm at a 1.25 V gate (tt), Coss 0.98 pF, which is all of C1 but 0.15 pF at the low
+       QL; drain efficiency 31 to 56% over corners.
+     - ``switch_rc`` ron_ohm and coss_pf; ``pa`` de_pct.
+   * - R10
+     - No QL meets H2, efficiency and ripple together: with Q-10 coils, QL 7 gives about 14% drain
+       efficiency at -30 dBc, or -25 dBc at 30%.
+     - serious
+     - QL 1.5 at RL 15 ohm, with the L-network's shunt arm made a series Cm-Lt resonant at 4.88 GHz
+       (Lt 0.65 nH), designed and lossy-corrected by the calculator. H2 -33.5 to -41 dBc, drain efficiency
+       45% at tt. Ripple awaits the model.
+     - ``pa`` h2_dbc and de_pct at every corner; calculator trap test; ripple row (model, pending).
+   * - R11
+     - The replica at 1/N of the follower's current adds nVt ln N to the deficit instead of cancelling it:
+       1.9 dB low at ss_hot, 6.5 dBm.
+     - serious
+     - The replica runs at N times the follower's current with equal devices. N = 3, not 4, because the
+       follower's tips conduct in moderate inversion.
+     - ``pa`` det_err_db at ss_hot and 0.72 V, then every corner; ``det_transfer`` err_db_max.
+
+Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
+specification's drain junction figures; the datasheet states it.
