@@ -23,7 +23,7 @@ generated coil models, estimated wire loads); the runs are named as in ``signoff
        100 nA W/L and 3 V).
      - serious
      - Vb comes from a diode-connected replica of the switch (Vb about Vth + 0.25 V) instead of a divider of the
-       1.2 V rail. The low level is 0.25 V at ff_cold, 0.28 V under the threshold; 0.35 V on the gate with 3 V
+       1.2 V rail. The low level is 0.24 V at ff_cold, 0.29 V under the threshold; 0.35 V on the gate with 3 V
        on the drain draws 1 to 2 uA.
      - ``pa`` at every corner (vgate_lo_v, de_pct); ``switch_rc`` ioff_ma. The ff_hot crossing is not run yet.
    * - R2
@@ -31,8 +31,8 @@ generated coil models, estimated wire loads); the runs are named as in ``signoff
        calculator's C1.
      - serious
      - Feed coil of 5 nH (6.2 nH effective, X about 6 RL) on a 30 um track, q reported by the calculator;
-       C1 and C2 retuned in simulation; H2 carried by a trap (R10). Peak drain voltage 2.58 V at ff_cold and
-       0.88 V; H2 -33.5 dBc or better.
+       C1 and C2 retuned in simulation; H2 carried by a trap (R10). Peak drain voltage 2.56 V at ff_cold and
+       0.88 V; H2 -33.8 dBc or better.
      - ``pa`` at every corner: vpeak_v, h2_dbc, zvs_v; calculator tests of q.
    * - R3
      - Duty 0.4 and series coil loss move the design point: 24.5 to 27.4 ohm at the switch and 4.9 to 7.1 dBm at
@@ -57,14 +57,14 @@ generated coil models, estimated wire loads); the runs are named as in ``signoff
      - Loss of drive with EN high leaves the switch biased at Vb: about 32 mA and a biased switch with gain.
      - serious
      - Drive-activity detector (DRV-clocked charge pump) ANDed with BIAS_EN turns the bias off and three hv
-       pull-downs take the gate under 0.2 V within 9.6 ns at ss (6.6 ns at tt).
+       pull-downs take the gate under 0.2 V within 9.7 ns at ss (6.6 ns at tt).
      - ``idle`` at every corner: out_dbm (locked), idrain_ma and vds_max_v (project rows); ``bias_check``
        pulldown_ns.
    * - R7
      - Switch rating: the hv model card allows 3.0 V drain-source and drain-gate at L 0.45 um; disable and
        drive loss were never measured.
      - serious
-     - Duty 0.5, lossy network; pa has a disable segment. 2.58 V and 2.42 V at ff_cold, 0.88 V; 2.76 V in
+     - Duty 0.5, lossy network; pa has a disable segment. 2.56 V and 2.41 V at ff_cold, 0.88 V; 2.74 V in
        idle at ff_cold, 0.88 V.
      - Project rows vds_max, vgd_max (``pa``, whole run) and idle_vds at 0.88 V at every corner.
    * - R8
@@ -85,7 +85,7 @@ generated coil models, estimated wire loads); the runs are named as in ``signoff
        efficiency at -30 dBc, or -25 dBc at 30%.
      - serious
      - QL 1.5 at RL 15 ohm, with the L-network's shunt arm made a series Cm-Lt resonant at 4.88 GHz
-       (Lt 0.65 nH), designed and lossy-corrected by the calculator. H2 -33.5 to -41 dBc, drain efficiency
+       (Lt 0.65 nH), designed and lossy-corrected by the calculator. H2 -33.8 to -41.0 dBc, drain efficiency
        45% at tt. Ripple awaits the model.
      - ``pa`` h2_dbc and de_pct at every corner; calculator trap test; ripple row (model, pending).
    * - R11

@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# conftest.py  shared test paths
+# ---------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))

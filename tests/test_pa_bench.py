@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# test_pa_bench.py  pa bench measurements on an ideal stand-in
+# ---------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+STUB = ROOT / "tests" / "cases" / "pa_core_stub.spice"
+K = float(re.search(r"kdet=(\S+)", (ROOT / "benches" / "det_cal.inc").read_text())[1])
+
+
+def run(tmp_path, include_cal=True, bench="pa", **params):
+    """A committed whole-circuit deck, with pa_core replaced by the stub and its parameters set."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include ../circuit/pa_core.spice" in deck
+    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    stub = STUB.read_text()
+    for name, value in params.items():
+        stub, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", stub, count=1)
+        assert count == 1, name
+    (tmp_path / "stub.spice").write_text(stub)
+    if include_cal:
+        shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
+    (tmp_path / "bench.sp").write_text(deck)
+    (tmp_path / "init").mkdir()
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    done = subprocess.run([ngspice, "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env={"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(tmp_path / "init")})
+    text = done.stdout + done.stderr
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+    return figures, text
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 100 / 1e-3)
+
+
+def test_known_answer(tmp_path):
+    figures, _ = run(tmp_path)
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.8), abs=0.02)
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.016 / 0.8), abs=0.1)
+    # power at the pins, behind the bench's 0.5 ohm rail resistors
+    drain_mw = (0.8 * 32 / 32.5) ** 2 / 32 * 1e3
+    rail_mw = (1.2 * 48 / 48.5) ** 2 / 48 * 1e3
+    assert figures["pdc_mw"] == pytest.approx(drain_mw + rail_mw, rel=0.01)
+    assert figures["de_pct"] == pytest.approx(100 * 6.4 / drain_mw, rel=0.01)
+    assert figures["vpeak_v"] == pytest.approx(2.5, abs=0.01)
+    assert figures["vgd_max_v"] == pytest.approx(2.5 - 0.3, abs=0.02)
+    assert figures["vgate_lo_v"] == pytest.approx(0.3, abs=0.01)
+    assert figures["vgate_hi_v"] == pytest.approx(1.3, abs=0.01)
+    assert figures["zvs_v"] == pytest.approx(0.1, abs=0.01)
+    assert figures["settle_db"] == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("step", [0.0093, -0.0091])
+def test_settle_in_both_directions(tmp_path, step):
+    figures, _ = run(tmp_path, step=step)
+    assert figures["settle_db"] == pytest.approx(abs(20 * math.log10((0.8 + step) / 0.8)), abs=0.005)
+    assert figures["settle_db"] > 0.09
+
+
+@pytest.mark.parametrize("scale", [1.12, 1 / 1.12])
+def test_detector_error_in_both_directions(tmp_path, scale):
+    # the reading is exactly right for 0.8 V with these levels, then the output is scaled
+    difference = K * 0.8
+    figures, _ = run(tmp_path, amp1=0.8 * scale, vdet=0.60 + difference, vrep=0.60)
+    assert figures["det_err_db"] == pytest.approx(abs(20 * math.log10(scale)), abs=0.03)
+    assert figures["det_err_db"] > 0.9
+
+
+def test_missing_calibration_fails(tmp_path):
+    figures, text = run(tmp_path, include_cal=False)
+    assert "det_err_db" not in figures
+    assert re.search(r"(?i)error|could not find", text)
+
+
+def test_idle_known_answer(tmp_path):
+    figures, _ = run(tmp_path, bench="idle")
+    assert figures["out_dbm"] == pytest.approx(dbm(0.8), abs=0.02)
+    assert figures["idrain_ma"] == pytest.approx(0.8 / 32.5 * 1e3, rel=0.01)
+    assert figures["vds_max_v"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_idle_silent_output_is_floored(tmp_path):
+    figures, _ = run(tmp_path, bench="idle", amp1=0, amp2=0)
+    assert figures["out_dbm"] == pytest.approx(-180, abs=0.1)
+
+
+def run_transfer(tmp_path, **params):
+    """The det_transfer deck with an ideal detector and mux whose gain error is set per amplitude."""
+    deck = (ROOT / "benches" / "det_transfer.sp").read_text()
+    for name in ("detector", "test_mux"):
+        assert f".include ../circuit/{name}.spice" in deck
+        deck = deck.replace(f".include ../circuit/{name}.spice", "")
+    deck = deck.replace(".param kcal=", ".include stub.spice\n.param kcal=", 1)
+    stub = (ROOT / "tests" / "cases" / "detector_stub.spice").read_text()
+    for name, value in params.items():
+        stub, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", stub, count=1)
+        assert count == 1, name
+    (tmp_path / "stub.spice").write_text(stub)
+    (tmp_path / "bench.sp").write_text(deck)
+    (tmp_path / "init").mkdir()
+    done = subprocess.run([shutil.which("ngspice"), "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=300, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
+                                            "SPICE_USERINIT_DIR": str(tmp_path / "init")})
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+def test_transfer_known_answer(tmp_path):
+    figures = run_transfer(tmp_path)
+    assert figures["k_a075"] == pytest.approx(-0.3513, rel=0.005)
+    assert figures["err_db_max"] == pytest.approx(0.0, abs=0.02)
+
+
+@pytest.mark.parametrize("gains, worst", [((1.1, 1.0, 0.95), 20 * math.log10(1.1)),
+                                          ((0.95, 1.0, 1.1), 20 * math.log10(1.1))])
+def test_transfer_worst_in_both_orders(tmp_path, gains, worst):
+    figures = run_transfer(tmp_path, g055=gains[0], g075=gains[1], g095=gains[2])
+    assert figures["err_db_max"] == pytest.approx(worst, abs=0.02)

@@ -25,7 +25,7 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 ## 5. Loss-of-drive pull-down too slow at ss_hot
 - **Failed:** after the faster bias, the gate was still at 0.23 V 13 ns after the drive stopped.
 - **Cause:** the 80 um hv pull-down discharged the larger Cc and the bias capacitor with about 7 ns.
-- **Fix:** three 80 um pull-downs; the gate is under 0.2 V 9.6 ns after the last drive edge at ss_hot and ss_cold.
+- **Fix:** three 80 um pull-downs; the gate is under 0.2 V 9.6 to 9.7 ns after the last drive edge at ss_hot and ss_cold.
 
 ## 6. Larger switch did not start at ss_hot
 - **Failed:** a trial with W 3200 um and a twice larger driver left the gate at -0.2 to 0.5 V at ss_hot.

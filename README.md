@@ -1,0 +1,129 @@
+# anaverra
+
+anaverra is a 2.44 GHz Class-E power amplifier hard macro in IHP SG13G2 for an industrial wireless sensor chip.
+It delivers at least 7 dBm into 50 ohm from a 0.8 V drain rail over the 2.4 GHz ISM band, supply and
+temperature, and has a DC test mode: a peak detector and its replica, read at a test pin by a production tester.
+Every block is a transistor-level ngspice subcircuit on the kit's models; the coils are generated single-pi
+models outside the drawn core.
+
+## 1. Block diagram
+
+The driver squares the 50 ohm RF input and drives the switch gate through a coupling capacitor; the gate's
+mean is set by a replica of the switch. The load network shapes the drain voltage, traps the second harmonic
+and matches to 50 ohm.
+
+```
+            VDD12 (1.2 V)                                          VDRAIN (0.8 V)
+              |                                                       |  Cdec
+RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1, 5 nH)
+ 50 ohm  NAND(DRV_EN)  taper    |        |                            |
+                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -- Lm -+-- RFOUT --> pad, 50 ohm
+                         detector   BIAS_EN, hv pull-down          |    C1               Cm
+                                                             [switch: 24 x sg13_hv_nmos]  Lt (trap at 4.88 GHz)
+                                                                   VSS                    |
+               detector: PMOS peak follower + hold C -> VDET --+                         VSS
+                         replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
+```
+
+The blocks are listed in the following table.
+
+| block | file | ports |
+|---|---|---|
+| driver front | `circuit/drv_front.spice` | IN EN OUT VDD12 VSS |
+| driver last stages | `circuit/drv_last.spice` | IN OUT VDD12 VSS |
+| gate bias | `circuit/gate_bias.spice` | DRV GATE BIAS_EN VDD12 VSS |
+| switch | `circuit/switch.spice` | D G S |
+| load network | `circuit/load_net.spice` (coils in `circuit/coils/`) | DRAIN OUT VDRAIN VSS |
+| detector | `circuit/detector.spice` | RFOUT VDET VREP DET_EN VDD12 VSS |
+| test mux | `circuit/test_mux.spice` | VDET VREP TEST TM_ON TM_SEL VDD12 VSS |
+| analog top | `circuit/pa_core.spice` | RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN BIAS_EN DET_EN TM_ON TM_SEL |
+
+## 2. Results
+
+Every figure below is from the schematic (transistors, generated coil models, estimated wire loads), from
+`signoff run signoff/anaverra.toml` on this commit's circuits; nothing is drawn or extracted yet and the model
+is not built. Each corner runs at its own rails (tt 1.2/0.8 V 27 C, ss_hot 1.08/0.72 V 105 C, ss_cold
+1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C); the peak voltages are at the 0.88 V drain rail.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| output power, dBm | >= 7 at tt, >= 5 | 9.13 | 5.40 | 7.74 | 11.87 | schematic, `pa` |
+| drain efficiency, % | >= 30 at tt, >= 22 | 44.1 | 30.7 | 41.6 | 56.0 | schematic, `pa` |
+| peak drain voltage at 0.88 V, V | <= 3.3 | 2.37 | 2.02 | 2.42 | 2.56 | schematic, `pa` |
+| second harmonic at the load, dBc | <= -30 | -40.5 | -34.0 | -33.8 | -41.0 | schematic, `pa` |
+| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.004 | 0.23 | 0.25 | 0.42 | schematic, `pa` |
+| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.24 | | | | schematic, `pa` |
+| total DC power, mW | <= 70 at tt | 53.5 | 35.5 | 38.9 | 73.2 | schematic, `pa` |
+| output after loss of drive, dBm | <= -40 | -139 | -140 | -132 | -132 | schematic, `idle` |
+| power ripple over the band, dB | <= 1.0 | | | | | model, not built |
+| model against transistors, dB | <= 0.5 | | | | | model, not built |
+| stretch: drain efficiency at tt, % | >= 40 | 44.1 | | | | schematic, `pa` |
+
+The total DC power row holds at typical alone; 73.2 mW at ff_cold is printed for information.
+The project's own rows, from the same run, are in the next table.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.009 | 0.026 | 0.000 | schematic, `pa` |
+| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 2.37 | 2.02 | 2.42 | 2.56 | schematic, `pa` |
+| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 2.07 | 1.60 | 1.99 | 2.41 | schematic, `pa` |
+| switch V(D,S) after loss of drive at 0.88 V, V | <= 3.0 | 2.44 | 1.99 | 2.41 | 2.74 | schematic, `idle` |
+| drain current after loss of drive, mA | <= 1 | 0.0000 | 0.0001 | 0.0000 | 0.0000 | schematic, `idle` |
+| drv_last 20-80% edge, ps | <= 65 | 40.5 | 58.9 | 54.9 | 28.7 | schematic, `drv_edge` |
+| gate pull-down after loss of drive, ns | <= 10 | 6.6 | 9.6 | 9.7 | 4.5 | schematic, `bias_check` |
+| switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.006 | 0.000 | 0.001 | schematic, `switch_rc` |
+| detector block error over 0.55-0.95 V peak, dB | <= 1.0 | 0.16 | 0.34 | 0.16 | 0.29 | schematic, `det_transfer` |
+
+Printed without a row, same run: power-added efficiency 43.8% at tt; gate levels 0.27 to 1.23 V at tt and
+0.24 to 1.24 V at ff_cold; drain voltage at turn-on 0.27 to 0.51 V. Items not yet built or run are listed in
+`signoff/pending`, which CI prints.
+
+## 3. Design
+
+The switch is 24 unit cells of 10 fingers (W 2400 um, L 0.45 um), each an instance of its own because the
+model gives every instance a fixed gate resistance. Its gate swings about 0.95 V through Cc (17.9 pF). The gate
+mean comes from a diode-connected replica of the switch fed from the 1.2 V rail, so the low level tracks the
+switch's threshold (0.24 V at ff_cold against a 0.53 V threshold) and the high level stays near 1.22 V at the
+slow corners. A charge pump clocked by the driver output detects loss of drive, turns the bias off and pulls the
+gate to ground.
+
+The network is sized by the calculator at RL 15 ohm with QL 1.5. Every coil has Q 10 at 2.44 GHz, so a high
+QL would cost most of the power; the second harmonic is instead shorted by the L-network's shunt arm, Cm in
+series with Lt resonant at 4.88 GHz. C1 is the switch's own 1 pF output capacitance, the feed coil's end
+capacitance and 0.15 pF more; C2 was retuned in simulation for efficiency at tt and ss_hot.
+
+The detector is a PMOS source follower with its bulk on its source, peak-detecting the tapped output, and an
+equal replica at three times its current. The difference VDET - VREP is proportional to the output amplitude;
+the output power is estimated as ((V(TEST at VDET) - V(TEST at VREP)) / K)^2 / 100 with K from
+`benches/det_cal.inc` (`make det-cal`, the tt run at 0.8 V).
+
+## 4. Use
+
+Two commands serve the project.
+
+| command | what it does |
+|---|---|
+| `make sim` | the main job: the whole PA at typical (`signoff sim signoff/anaverra.toml pa --corner tt`), printing its figures |
+| `make test` | the tests: checks the generated coils against the calculator, runs pytest, then `signoff run` on each configuration in `signoff/` |
+
+`make coils` writes the coil models from `design/coils.toml`; `make det-cal` remakes K. `python3 -m pacalc design
+--power 25 --vdd 0.8 --ql 7` prints the Class-E network of the calculator.
+
+The project needs `signoff`, its sign-off tool, with ngspice 45, Python 3.11 and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## 5. Files
+
+The following table lists the folders.
+
+| folder | content |
+|---|---|
+| `circuit/` | block subcircuits; `coils/` holds generated coil models |
+| `benches/` | ngspice decks: `pa`, `idle` and block benches |
+| `pacalc/` | network and coil calculator |
+| `design/` | coil geometries |
+| `tools/` | detector calibration |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, own cases in `tests/cases/` |
+| `doc/` | design review and design failures |
