@@ -14,18 +14,17 @@ STUB = ROOT / "tests" / "cases" / "pa_core_stub.spice"
 K = float(re.search(r"kdet=(\S+)", (ROOT / "benches" / "det_cal.inc").read_text())[1])
 
 
-def run(tmp_path, include_cal=True, bench="pa", **params):
-    """A committed whole-circuit deck, with pa_core replaced by the stub and its parameters set."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    assert ".include ../circuit/pa_core.spice" in deck
-    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
-    stub = STUB.read_text()
+def with_params(text, params):
+    """The stub's text with each named .param set to the given value."""
     for name, value in params.items():
-        stub, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", stub, count=1)
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
         assert count == 1, name
+    return text
+
+
+def simulate(tmp_path, deck, stub):
+    """Run a deck beside its stub in ngspice with no start-up file; its 'name = value' figures and output."""
     (tmp_path / "stub.spice").write_text(stub)
-    if include_cal:
-        shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
     (tmp_path / "bench.sp").write_text(deck)
     (tmp_path / "init").mkdir()
     ngspice = shutil.which("ngspice")
@@ -35,6 +34,16 @@ def run(tmp_path, include_cal=True, bench="pa", **params):
     text = done.stdout + done.stderr
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
     return figures, text
+
+
+def run(tmp_path, include_cal=True, bench="pa", **params):
+    """A committed whole-circuit deck, with pa_core replaced by the stub and its parameters set."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include ../circuit/pa_core.spice" in deck
+    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    if include_cal:
+        shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
+    return simulate(tmp_path, deck, with_params(STUB.read_text(), params))
 
 
 def dbm(amplitude):
@@ -99,17 +108,8 @@ def run_transfer(tmp_path, **params):
         assert f".include ../circuit/{name}.spice" in deck
         deck = deck.replace(f".include ../circuit/{name}.spice", "")
     deck = deck.replace(".param kcal=", ".include stub.spice\n.param kcal=", 1)
-    stub = (ROOT / "tests" / "cases" / "detector_stub.spice").read_text()
-    for name, value in params.items():
-        stub, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", stub, count=1)
-        assert count == 1, name
-    (tmp_path / "stub.spice").write_text(stub)
-    (tmp_path / "bench.sp").write_text(deck)
-    (tmp_path / "init").mkdir()
-    done = subprocess.run([shutil.which("ngspice"), "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=300, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
-                                            "SPICE_USERINIT_DIR": str(tmp_path / "init")})
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    stub = with_params((ROOT / "tests" / "cases" / "detector_stub.spice").read_text(), params)
+    return simulate(tmp_path, deck, stub)[0]
 
 
 def test_transfer_known_answer(tmp_path):
