@@ -7,13 +7,14 @@ CORNER  ?= tt
 
 SHELL   := /bin/bash
 
-.PHONY: all sim coils coils-check det-cal test pytest signoff pending clean
+.PHONY: all sim coils coils-check det-cal layout crossings test pytest signoff pending clean
 
 all: coils-check
 
-# main job: the whole PA at one corner (typical by default)
-sim: coils-check
-	signoff sim signoff/anaverra.toml pa --corner $(CORNER)
+# main job: the whole PA once at one corner (typical by default), one drain rail, 2.44 GHz
+VDRAIN  ?= 0.8
+sim: coils-check layout
+	signoff sim signoff/anaverra.toml pa --corner $(CORNER) --samples 0 --at vdrain=$(VDRAIN) --at fin=2.44e9
 
 # coil models from the calculator
 coils:
@@ -29,12 +30,40 @@ coils-check:
 	done
 	@echo "coils-check: $$(ls build/coils/*.spice | wc -l) coil models equal the generated ones"
 
+# drawn blocks: each klayout.db script writes its GDS to build/gds (no GDS is committed)
+LAYOUTS := switch drv_last detector
+PYTHON_EXE ?= python3
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/$*.py $@
+
+# corner crossings, run once outside CI: each bench at each crossing at its own
+# rails, pa over the band, idle stopping low and high; two crossings at a time;
+# doc/crossings.md is written from the runs
+CROSSINGS := x_ss_cold_hi:0.88 x_ff_hot:0.72 x_ss_res_bcs:0.72 x_ss_cap_bcs:0.72 x_ff_cap_wcs:0.88 x_sf:0.72 x_fs:0.72
+CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check
+CROSS := signoff sim signoff/crossings/anaverra-crossings.toml
+crossings: coils-check layout
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I ENTRY bash -c '\
+	  entry=ENTRY; corner=$${entry%%:*}; rail=$${entry##*:}; out=build/crossings/$$corner; \
+	  echo "== crossing $$corner ($$rail V)"; \
+	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.4e9,2.44e9,2.4835e9 -j 3 \
+	    --out $$out/pa > $$out.pa.txt & \
+	  $(CROSS) idle --corner $$corner --samples 0 --at vdrain=$$rail --at stop_high=0,1 -j 2 \
+	    --out $$out/idle > $$out.idle.txt; \
+	  $(CROSS) $(CROSS_BLOCKS) --corner $$corner --samples 0 --at vdrain=$$rail -j 2 \
+	    --out $$out/blocks > $$out.blocks.txt; wait'
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
 # detector calibration constant K, from the typical run at 0.8 V
-det-cal: coils-check
+det-cal: coils-check layout
 	$(PYTHON) tools/det_cal.py
 
 # tests: build from source, unit tests, then every sign-off configuration
-test: coils-check pytest signoff
+test: coils-check layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

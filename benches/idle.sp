@@ -1,8 +1,10 @@
-* idle: anaverra running, then the drive stops with the macro enabled
+* idle: anaverra running, then the drive stops with the macro enabled, low or high
 * ---------------------------------------------------------------------------
 * idle.sp  loss of drive with EN high
 * ---------------------------------------------------------------------------
 .param vdd=1.2 vdrain=0.8
+* stop_high = 0: the drive stops low; 1: it stops high (the input's next rise never falls)
+.param stop_high=0
 .include ../circuit/pa_core.spice
 
 Xpa rfin rfout test vdrain vdd12 0 drv_en bias_en det_en tm_on tm_sel pa_core
@@ -15,9 +17,11 @@ Vdrain_src vdrain_s 0 {vdrain}
 Rdrain     vdrain_s vdrain_r 0.5
 Ldrain     vdrain_r vdrain   0.5n
 
-* RF input: 2.44 GHz for 60 cycles (about 24.6 ns), then held low
-Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p 164.836p 409.836p 60)
-Rrf rf_s rfin 50
+* RF input: 2.44 GHz for 60 cycles (about 24.6 ns), then held low, or with stop_high
+* a step in series rises with the 61st edge and holds the input high
+Vrf   rf_s   rf_pls 0 pulse(0 {vdd} 0 40p 40p 164.836p 409.836p 60)
+Vstop rf_pls 0 pwl(0 0 24.59016n 0 24.63016n {stop_high*vdd})
+Rrf   rf_s   rfin 50
 
 * controls, 200 ps edges; every enable stays high after the sequence
 Vdrv_en  drv_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
@@ -34,11 +38,10 @@ Rload rfout 0 50
 Rtester test 0 1meg
 Ctester test 0 1p
 
-.save v(rfout) v(vdrain) v(xpa.drain) v(xpa.gate) i(vdrain_src)
-.options method=gear reltol=1e-4
+.save v(rfout) v(vdrain) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate) i(vdrain_src)
 
 .control
-tran 1p 50n 0 2p
+tran 1p 50n 0 5p
 
 * output at 2.44 GHz in 20 cycles that start 15 ns after the last drive edge
 let c1 = v(rfout)*cos(2*pi*2.44e9*time)
@@ -52,7 +55,8 @@ let out_dbm = 10*log10((v1^2/100 + 1e-21)/1e-3)
 * drain current in the same window; stress over the whole run
 meas tran idrain_a avg i(vdrain_src) from=39.59n to=47.78672n
 let idrain_ma = -idrain_a*1e3
-meas tran vds_max_v max v(xpa.drain) from=0 to=50n
+let vds = v(xpa.switch_d) - v(xpa.switch_s)
+meas tran vds_max_v max vds from=0 to=50n
 meas tran vgate_idle_v avg v(xpa.gate) from=39.59n to=47.78672n
 
 print out_dbm idrain_ma vds_max_v vgate_idle_v

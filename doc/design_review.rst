@@ -3,9 +3,12 @@ anaverra design review
 ===========================
 
 The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11). The table keeps
-each failing case, its severity, the fix and the run that covers it. Figures are from the schematic (transistors,
-generated coil models, estimated wire loads); the runs are named as in ``signoff/anaverra.toml``.
+cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11); the review of
+the first whole circuit added R12 to R18. The table keeps each failing case, its severity, the fix and the run
+that covers it. R1 to R11 give the figures of the first whole circuit (schematic: transistors, generated coil
+models, estimated wire loads); R12 to R18 give those of the core with the switch, drv_last and the detector
+drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches named, as in
+``signoff/anaverra.toml``. The current figures of every row are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +98,56 @@ generated coil models, estimated wire loads); the runs are named as in ``signoff
      - The replica runs at N times the follower's current with equal devices. N = 3, not 4, because the
        follower's tips conduct in moderate inversion.
      - ``pa`` det_err_db at ss_hot and 0.72 V, then every corner; ``det_transfer`` err_db_max.
+
+   * - R12
+     - Output power at ss_hot 5.40 dBm before extraction: 0.4 dB over the 5 dBm limit, which the drawn straps and
+       the extracted capacitance would take.
+     - serious
+     - Switch W 2880 um (32 cells of 90 um), driver 1.2x, network at RL 12.5 ohm with C2 retuned (three attempts,
+       ``doc/failures.md`` entry 10); the activity detector rebuilt as a switched-capacitor pump (entry 11).
+       6.45 dBm at ss_hot on the schematic; 6.30 dBm extracted at 2.44 GHz, 6.05 dBm at 2.4835 GHz.
+     - ``pa`` pout_dbm at every corner, schematic then extracted; ``pout_band``.
+   * - R13
+     - The drive can stop high, with DRV held high: the gate is pushed up through Cc and the switch can sit on
+       across the feed coil.
+     - serious
+     - The detector's pump needs both phases of DRV, so its hold node falls whether the drive stops high or low;
+       the gate is under 0.2 V within 4.5 ns. Drain current after the stop under 0.1 uA, output under -115 dBm.
+     - ``idle`` with stop_high = 1 at every corner: idle_high_stable, idle_high_current, idle_high_vds.
+   * - R14
+     - Extraction is capacitance only, so the drawn straps' resistance is not simulated.
+     - minor
+     - Estimated series resistances in ``pa_core`` (sheet resistance times squares, written beside each): switch
+       drain and source straps 0.04 ohm each, drain run 0.055 ohm, drv_last's output and its run to Cc 0.34 ohm.
+     - ``pa`` on the extracted core with the estimates; pout with and without them in ``doc/crossings.md``.
+   * - R15
+     - H3 -26.7 dBc and H5 -30.3 dBc at the load, with no row in the specification.
+     - minor
+     - None: the specification limits H2 alone; H3 and H5 are printed by ``pa`` and stated in the README
+       (-28.7 and -29.6 dBc at tt, extracted).
+     - ``pa`` h3_dbc and h5_dbc, printed without a row.
+   * - R16
+     - Switch stress at ff with cap wcs, 0.88 V: vpeak 2.81 V in ``pa`` and 2.93 V in ``idle`` against the 3.0 V
+       rating.
+     - serious
+     - The lower RL and the larger C1 lower the drain peak: 2.15 V at ff_cold and 0.88 V in ``pa`` (extracted);
+       the ff, cap wcs crossing is in ``doc/crossings.md``.
+     - vds_max, vgd_max, idle_vds and idle_high_vds at every corner; the crossing table.
+   * - R17
+     - The H2 trap sat at 4.77 GHz, under the 2f band: -31.7 dBc on the top channel at ss_cold and -30.2 dBc at the
+       ff, cap wcs crossing.
+     - serious
+     - Cm retuned with the TRAP node's parasitics and 50 pH of estimated return path: 4.90 GHz at typical caps.
+       The cmim's +-10% moves it to 4.74 and 5.15 GHz, outside the 2f band (4.800 to 4.967 GHz) at both cap corners,
+       so the band rows carry it: H2 -37.5 dBc or better at the band edges at every corner (extracted).
+     - ``h2_band`` at 2.400 and 2.4835 GHz at every corner; the crossing table.
+   * - R18
+     - Band tilt: output power fell 0.6 to 0.8 dB from 2.400 to 2.4835 GHz, to 5.14 dBm at ss_hot on the top
+       channel, against the 1.0 dB ripple limit.
+     - serious
+     - Network centred on the band with C2 (entry 10): 0.25 to 0.51 dB between the edges over the four corners
+       (extracted), 0.51 dB at ss_cold, 0.01 dB over the 0.5 dB aim.
+     - ``pout_band`` at every corner; the ripple row follows with the model (pending).
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

@@ -34,8 +34,22 @@ def test_figures_from_a_saved_run():
     assert values["pout_dbm"] == pytest.approx(9.131)
 
 
+def test_figures_from_a_shortened_line_at_the_band_centre():
+    line = "pa tt fin=2440000000.0 vdrain=0.8: vtest_det=0.271, vtest_rep=0.63, pout_dbm=10.04, h3_dbc=-28.4 and 2 more\n"
+    values = det_cal.figures(line)
+    assert values["vtest_det"] == pytest.approx(0.271)
+    assert values["h3_dbc"] == pytest.approx(-28.4)
+
+
+def test_band_edge_lines_are_not_taken():
+    line = "pa tt fin=2400000000.0 vdrain=0.8: vtest_det=0.271, vtest_rep=0.63, pout_dbm=10.04\n"
+    with pytest.raises(det_cal.CalibrationError):
+        det_cal.figures(line)
+
+
 @pytest.mark.parametrize("text", [
     "",
+    "pa tt: vtest_det=0.3, vtest_rep=0.6, pout_dbm=9.1 and more\n",
     "pa tt: vtest_det=0.3, pout_dbm=9.1\n",
     "pa tt: vtest_det=0.3, vtest_rep=abc, pout_dbm=9.1\n",
     "pa tt: vtest_det=0.3, vtest_rep=0.6, pout_dbm=9.1\npa tt: vtest_det=0.3, vtest_rep=0.6, pout_dbm=9.1\n",

@@ -36,11 +36,12 @@ def simulate(tmp_path, deck, stub):
     return figures, text
 
 
-def run(tmp_path, include_cal=True, bench="pa", **params):
-    """A committed whole-circuit deck, with pa_core replaced by the stub and its parameters set."""
+def run(tmp_path, include_cal=True, bench="pa", deck_params=None, **params):
+    """A committed whole-circuit deck, with pa_core replaced by the stub and the parameters of both set."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert ".include ../circuit/pa_core.spice" in deck
     deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    deck = with_params(deck, deck_params or {})
     if include_cal:
         shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
     return simulate(tmp_path, deck, with_params(STUB.read_text(), params))
@@ -54,17 +55,39 @@ def test_known_answer(tmp_path):
     figures, _ = run(tmp_path)
     assert figures["pout_dbm"] == pytest.approx(dbm(0.8), abs=0.02)
     assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.016 / 0.8), abs=0.1)
+    assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.04 / 0.8), abs=0.1)
+    assert figures["h5_dbc"] == pytest.approx(20 * math.log10(0.008 / 0.8), abs=0.1)
     # power at the pins, behind the bench's 0.5 ohm rail resistors
     drain_mw = (0.8 * 32 / 32.5) ** 2 / 32 * 1e3
     rail_mw = (1.2 * 48 / 48.5) ** 2 / 48 * 1e3
     assert figures["pdc_mw"] == pytest.approx(drain_mw + rail_mw, rel=0.01)
     assert figures["de_pct"] == pytest.approx(100 * 6.4 / drain_mw, rel=0.01)
+    # the stub draws nothing from the RF input, so the total PAE is output over both rails
+    assert figures["pae_total_pct"] == pytest.approx(100 * 6.4 / (drain_mw + rail_mw), rel=0.01)
     assert figures["vpeak_v"] == pytest.approx(2.5, abs=0.01)
-    assert figures["vgd_max_v"] == pytest.approx(2.5 - 0.3, abs=0.02)
+    # drain to gate: the drain node is 0.05 V over VSS plus its 2.5 V peak, the gate at 0.3 V then
+    assert figures["vgd_max_v"] == pytest.approx(2.55 - 0.3, abs=0.02)
     assert figures["vgate_lo_v"] == pytest.approx(0.3, abs=0.01)
     assert figures["vgate_hi_v"] == pytest.approx(1.3, abs=0.01)
     assert figures["zvs_v"] == pytest.approx(0.1, abs=0.01)
     assert figures["settle_db"] == pytest.approx(0.0, abs=0.005)
+
+
+@pytest.mark.parametrize("fin", [2.4e9, 2.4835e9])
+def test_band_edge_known_answer(tmp_path, fin):
+    figures, _ = run(tmp_path, deck_params={"fin": fin}, fstub=fin)
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.8), abs=0.02)
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.016 / 0.8), abs=0.1)
+    assert figures["settle_db"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_frequency_reaches_the_measurement(tmp_path):
+    # an output at 2.44 GHz read at 2.400 GHz: over 20 cycles the offset turns a third of a cycle,
+    # so the window's sinc takes 1.65 dB off
+    figures, _ = run(tmp_path, deck_params={"fin": 2.4e9})
+    offset = 20 * (2.44e9 - 2.4e9) / 2.4e9
+    loss_db = 20 * math.log10(math.sin(math.pi * offset) / (math.pi * offset))
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.8) + loss_db, abs=0.15)
 
 
 @pytest.mark.parametrize("step", [0.0093, -0.0091])
@@ -96,8 +119,21 @@ def test_idle_known_answer(tmp_path):
     assert figures["vds_max_v"] == pytest.approx(2.5, abs=0.01)
 
 
+def test_idle_stop_high_holds_the_input_high(tmp_path):
+    # the stub ignores its input, so read the RF input node itself: low after 60 cycles, or high with stop_high
+    for stop_high, level in ((0, 0.0), (1, 1.2)):
+        deck = (ROOT / "benches" / "idle.sp").read_text().replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+        deck = with_params(deck, {"stop_high": stop_high})
+        deck = deck.replace(".save v(rfout)", ".save v(rf_s) v(rfout)")
+        deck = deck.replace("print out_dbm", "meas tran rf_late avg v(rf_s) from=30n to=40n\nprint rf_late out_dbm")
+        folder = tmp_path / f"stop{stop_high}"
+        folder.mkdir()
+        figures, _ = simulate(folder, deck, STUB.read_text())
+        assert figures["rf_late"] == pytest.approx(level, abs=0.01)
+
+
 def test_idle_silent_output_is_floored(tmp_path):
-    figures, _ = run(tmp_path, bench="idle", amp1=0, amp2=0)
+    figures, _ = run(tmp_path, bench="idle", amp1=0, amp2=0, amp3=0, amp5=0)
     assert figures["out_dbm"] == pytest.approx(-180, abs=0.1)
 
 
@@ -123,3 +159,70 @@ def test_transfer_known_answer(tmp_path):
 def test_transfer_worst_in_both_orders(tmp_path, gains, worst):
     figures = run_transfer(tmp_path, g055=gains[0], g075=gains[1], g095=gains[2])
     assert figures["err_db_max"] == pytest.approx(worst, abs=0.02)
+
+
+def run_core(tmp_path, drop_detector=False, **params):
+    """The det_core deck with an ideal detector whose gain error is set per step."""
+    deck = (ROOT / "benches" / "det_core.sp").read_text()
+    assert ".include ../circuit/detector.spice" in deck
+    stub = "" if drop_detector else ".include stub.spice"
+    deck = deck.replace(".include ../circuit/detector.spice", stub)
+    return simulate(tmp_path, deck, with_params((ROOT / "tests" / "cases" / "det_core_stub.spice").read_text(), params))
+
+
+def test_core_known_answer(tmp_path):
+    figures, _ = run_core(tmp_path)
+    assert figures["k_fit"] == pytest.approx(-0.35, rel=0.005)
+    assert figures["vdiff_a095"] == pytest.approx(-0.35 * 0.95, rel=0.005)
+    assert figures["err_db_max"] == pytest.approx(0.0, abs=0.02)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gains, worst", [({"g055": 1.1, "g095": 0.95}, 20 * math.log10(1.1)),
+                                          ({"g055": 0.95, "g095": 1.1}, 20 * math.log10(1.1))])
+def test_core_worst_in_both_orders(tmp_path, gains, worst):
+    figures, _ = run_core(tmp_path, **gains)
+    assert figures["err_db_max"] == pytest.approx(worst, abs=0.02)
+
+
+def test_core_gain_fitted_at_the_middle_step(tmp_path):
+    # a gain error at 0.75 V alone moves K, so every other step reads the opposite error
+    figures, _ = run_core(tmp_path, g075=1.1)
+    assert figures["k_fit"] == pytest.approx(-0.35 * 1.1, rel=0.005)
+    assert figures["err_db_max"] == pytest.approx(20 * math.log10(1.1), abs=0.02)
+
+
+def test_core_missing_detector_fails(tmp_path):
+    figures, text = run_core(tmp_path, drop_detector=True)
+    assert "err_db_max" not in figures
+    assert re.search(r"(?i)error|unknown subckt|could not find", text)
+
+
+def run_load(tmp_path, **params):
+    """The drv_load deck with an ideal drv_last of set edges."""
+    deck = (ROOT / "benches" / "drv_load.sp").read_text()
+    for name in ("drv_last", "switch"):
+        assert f".include ../circuit/{name}.spice" in deck
+        deck = deck.replace(f".include ../circuit/{name}.spice", "")
+    deck = deck.replace(".include ../circuit/", "* ")
+    deck = deck.replace("* rails", ".include stub.spice\n* rails", 1)
+    stub = with_params((ROOT / "tests" / "cases" / "drv_load_stub.spice").read_text(), params)
+    return simulate(tmp_path, deck, stub)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 30e-12), (30e-12, 50e-12)])
+def test_load_edges_in_both_orders(tmp_path, rise, fall):
+    figures, _ = run_load(tmp_path, tr=rise, tf=fall)
+    assert figures["rise_ps"] == pytest.approx(0.6 * rise * 1e12, abs=1.5)
+    assert figures["fall_ps"] == pytest.approx(0.6 * fall * 1e12, abs=1.5)
+    assert figures["edge_ps"] == pytest.approx(30, abs=1.5)
+    assert figures["swing_v"] == pytest.approx(1.2, abs=0.01)
+    # 1.2 V over 48 ohm behind the bench's 0.5 ohm rail resistor
+    assert figures["p12_mw"] == pytest.approx(1.2 * (1.2 / 48.5) * 1e3, rel=0.01)
+
+
+def test_load_missing_block_fails(tmp_path):
+    deck = (ROOT / "benches" / "drv_load.sp").read_text().replace(".include ../circuit/", "* ")
+    figures, text = simulate(tmp_path, deck, "")
+    assert "edge_ps" not in figures
+    assert re.search(r"(?i)error|unknown subckt|could not find", text)

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 COMMAND = ["signoff", "sim", "signoff/anaverra.toml", "pa", "--corner", "tt",
-           "--at", "vdrain=0.8", "--samples", "0", "--out", "build/det_cal"]
+           "--at", "vdrain=0.8", "--at", "fin=2.44e9", "--samples", "0", "--out", "build/det_cal"]
 NEEDED = ("vtest_det", "vtest_rep", "pout_dbm")
 
 
@@ -25,11 +25,14 @@ class CalibrationError(ValueError):
 
 def figures(text):
     """The figures of the one 'pa tt ...:' line that signoff sim prints."""
-    lines = [line for line in text.splitlines() if re.match(r"pa tt( vdrain=0\.8)?: ", line)]
+    lines = [line for line in text.splitlines()
+             if re.match(r"pa tt( fin=2440000000\.0)?( vdrain=0\.8)?: ", line)]
     if len(lines) != 1:
         raise CalibrationError(f"expected one 'pa tt' line of figures, found {len(lines)}")
+    # signoff shortens a long line with ' and N more'; the figures needed come before that
+    line = re.sub(r" and \d+ more$", "", lines[0])
     found = {}
-    for pair in lines[0].split(": ", 1)[1].split(", "):
+    for pair in line.split(": ", 1)[1].split(", "):
         name, _, value = pair.partition("=")
         try:
             found[name.strip()] = float(value)

@@ -3,8 +3,9 @@
 anaverra is a 2.44 GHz Class-E power amplifier hard macro in IHP SG13G2 for an industrial wireless sensor chip.
 It delivers at least 7 dBm into 50 ohm from a 0.8 V drain rail over the 2.4 GHz ISM band, supply and
 temperature, and has a DC test mode: a peak detector and its replica, read at a test pin by a production tester.
-Every block is a transistor-level ngspice subcircuit on the kit's models; the coils are generated single-pi
-models outside the drawn core.
+Every block is a transistor-level ngspice subcircuit on the kit's models; the switch, the driver's last stages and
+the detector are drawn with the kit's PCells and signed off on their extracted netlists; the coils are generated
+single-pi models outside the drawn core.
 
 ## 1. Block diagram
 
@@ -19,7 +20,7 @@ RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1,
  50 ohm  NAND(DRV_EN)  taper    |        |                            |
                          activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -- Lm -+-- RFOUT --> pad, 50 ohm
                          detector   BIAS_EN, hv pull-down          |    C1               Cm
-                                                             [switch: 24 x sg13_hv_nmos]  Lt (trap at 4.88 GHz)
+                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap at 4.88 GHz)
                                                                    VSS                    |
                detector: PMOS peak follower + hold C -> VDET --+                         VSS
                          replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)

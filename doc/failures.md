@@ -46,3 +46,73 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 - **Failed:** the 1.5 nH and 0.7 nH coils at w 11 um had a metal Q under 10 (8.6 and 6.7).
 - **Cause:** small coils at narrow width; wide coils have the opposite limit, where Cox bounds how much loss the substrate branch can add.
 - **Fix:** the geometry search keeps only geometries that can be set to Q 10 (the trap at 20 um, Lm at 16 um).
+
+## 10. Output power at ss_hot short of 6 dBm (three attempts)
+- **Failed:** 5.40 dBm at ss_hot, 0.4 dB over the 5 dBm limit before any extraction or drawn strap.
+- **Cause:** the slow hot switch's Ron (2.3 ohm) and the network's coil loss at 105 C, where the coils' Q falls to about 7.8.
+- **Attempt 1:** the switch as 32 cells of 90 um (W 2880 um) and the driver's last stages 1.2x, with the RL 15 ohm
+  network: 5.85 dBm at ss_hot, 9.35 dBm at tt (schematic, `signoff sim ... pa --samples 0`).
+- **Attempt 2:** the same with the network redesigned for RL 12.5 ohm (`pacalc design --power 29.5 --vdd 0.8 --ql 1.5
+  --feed-l 6.16 --coil-r-series 2.0`: L2 1.22 nH, Lm 1.33 nH, Lt 0.56 nH; C2 at 0.75 of 15 pF): 6.43 dBm at ss_hot,
+  10.12 dBm at tt, pdc 61.5 mW at tt; but 0.57 dB between the band edges at ss_cold.
+- **Fix (attempt 3):** C2 at 0.68 of the calculator's value (10.2 pF), which centres the network on the band: 6.45 dBm at
+  ss_hot, 10.17 dBm at tt, 0.23 to 0.47 dB between the band edges at the four corners (schematic). On the extracted
+  core, with the drawn switch's 0.29 pF more drain capacitance, 6.30 dBm at ss_hot and 0.52 dB between the edges
+  at ss_cold; C2 at 0.65 (9.75 pF) gives 6.49 and 6.05 dBm at ss_hot's band edges and 0.51 dB at ss_cold, and
+  was kept. The tilt is set by L2's excess reactance more than by C2.
+
+## 11. The larger driver starved the activity detector at start-up
+- **Failed:** with W 2880 um and the 1.2x driver, the bias never turned on at ss_hot (hold node at 0.41 V, gate
+  -0.19 to 0.55 V). After drv_front's inverter was made 1.2x (it had driven the larger predriver at a fanout of
+  6.6, and DRV swung only 0.84 to 0.89 V), the bias still started 15 ns after BIAS_EN at ss_cold, and with the drawn
+  drv_last it never started at ss_cold and 2.4835 GHz: the output was -7.6 dBm (extracted core, `pa`).
+- **Cause:** while the pull-downs hold the gate at start-up, DRV swings only 0.9 V at ss_cold. The detector was a
+  charge pump coupled from DRV's inverse and passed to the hold node by a PMOS gated by DRV, so its level followed
+  DRV's swing and the transfer switch's threshold: 0.40 to 0.47 V at start-up, under the NAND's threshold (the NMOS
+  threshold at ss_cold is about 0.5 V, so no NAND sizing could reach under it).
+- **Tried and dropped:** a larger pump capacitor with the transfer switch's n-well on the hold node (the hold node
+  then kept the pump's charge after the drive stopped low and never fell under the threshold); clock inverters to
+  restore DRV's swing (too slow at ss_cold from a 0.8 V input); a NAND with N three times the P (the threshold cannot
+  go under the NMOS threshold); a 50 fF kick from BIAS_EN into the hold node (0.47 V, still under the threshold).
+- **Fix:** a switched-capacitor pump: a 50 fF bucket charges to VDD12 while DRV is high and shares its charge with
+  the hold node while DRV is low. Its current, Cb VDD12 f, does not depend on DRV's swing; the hold level is about
+  0.8 V at 1.08 V against 25 kohm. The bias now starts at ss_cold at 2.4835 GHz (`bias_check` at 2.4835 GHz:
+  settle_ns 15.4, pulldown_ns 4.4, drawn drv_last and switch).
+
+## 12. The pull-down was set by the bias capacitor
+- **Failed:** pulldown_ns 8.3 to 9.7 at the slow corners, against 10.
+- **Cause:** after a loss of drive, the gate pull-downs fought the replica's 2 pF bias capacitor through the 50 ohm
+  series resistor until it drained through the replica diode; the NAND's output rose slowly into 0.75 pF of gates.
+- **Fix:** an lv pull-down on the bias node, the NAND buffered by two inverters, a 50 fF hold capacitor.
+  pulldown_ns 4.3 to 4.5 at the slow corners, 2.4 at ff_cold, 3.2 at tt (`bias_check`, drawn drv_last and switch).
+
+## 13. Switch layout: shorted ports and a heavy drain
+- **Failed:** the first LVS and extraction of the switch saw D, G and S shorted on the substrate net, with a Slt.c.M2
+  DRC error; the first clean cut had 521 fF drain-source and 192 fF drain-gate wiring.
+- **Cause:** the bottom source bar's Metal2 ran up to the top guard ring over the whole block; Metal2 ran the full
+  length of every source and drain strip, over widened Metal1.
+- **Fix:** each end bar reaches only its own side of the ring; each strip rises to Metal2 at one end only, with Metal1
+  at 0.21 um. 260 fF drain-source and 167 fF drain-gate, for about 1.6% more Ron in Metal1.
+
+## 14. Detector layout DRC
+- **Failed:** Via4 arrays (V4.b1, 235 places), TopMetal1 beside the tap capacitors (MIM.e, TM1.b), a Metal3 via outside
+  its track at R4 (M3.c1), and no room for a Via1 on the 0.26 um gate straps.
+- **Cause:** arrays over 3x3 drawn at the 0.22 um space; a riser along the MIM edge and a notch between the riser and
+  the top plates; the replica_gate track drawn on the wrong side of R4's riser; straps at minimum width.
+- **Fix:** 0.29 um cut space for large arrays; the riser narrowed and moved 0.6 um from both MIMs, the bridge raised to
+  the top-plate edge; the track rerouted; the straps widened locally at their vias.
+
+## 15. drv_last layout DRC
+- **Failed:** V1.b1, V2.b1 and V4.b1 at 3,487 places.
+- **Cause:** via arrays larger than 3x3 drawn at the 0.22 um space.
+- **Fix:** 0.29 um space in the gate-plate, mid and island arrays; the drain columns stay at 0.22 um, their neighbours
+  being 0.32 um apart.
+
+## 16. Runs on the extracted core too slow for CI
+- **Failed:** an extracted drv_edge run took 22 minutes at tt against 1.5 at the other corners; idle at tt took over
+  15 minutes; a pa run with all three blocks drawn took 460 s at tt.
+- **Cause:** the default sparse solver filled in its matrix at tt (factoring 16.6 s against 0.05 s for the same
+  steps at ss_hot); with 320 switch fingers, 418 driver fingers and their coupling capacitors, pa's 2 ps step limit
+  and reltol 1e-4 made every step dear.
+- **Fix:** KLU in the sign-off options (same figures); reltol 1e-3 and a 5 ps step limit in pa and idle: 199 s a pa
+  run at tt, with output power 0.02 dB, H2 0.4 dB (at -46 dBc) and detector error 0.01 dB from the slow settings.
