@@ -41,12 +41,14 @@ build/gds/%.gds: layout/%.py
 
 # corner crossings, run once outside CI: each bench at each crossing at its own
 # rails, pa over the band, idle stopping low and high; two crossings at a time;
-# doc/crossings.md is written from the runs
+# then pa at tt and ss_hot with and without pa_core's estimated metal resistance,
+# and on the schematics alone; doc/crossings.md is written from the runs
 CROSSINGS := x_ss_cold_hi:0.88 x_ff_hot:0.72 x_ss_res_bcs:0.72 x_ss_cap_bcs:0.72 x_ff_cap_wcs:0.88 x_sf:0.72 x_fs:0.72
 CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check
 CROSS := signoff sim signoff/crossings/anaverra-crossings.toml
 crossings: coils-check layout
 	@rm -rf build/crossings && mkdir -p build/crossings
+	@git describe --always --dirty > build/crossings/COMMIT && mkdir -p build/crossings/straps build/crossings/schematic
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I ENTRY bash -c '\
 	  entry=ENTRY; corner=$${entry%%:*}; rail=$${entry##*:}; out=build/crossings/$$corner; \
 	  echo "== crossing $$corner ($$rail V)"; \
@@ -54,8 +56,15 @@ crossings: coils-check layout
 	    --out $$out/pa > $$out.pa.txt & \
 	  $(CROSS) idle --corner $$corner --samples 0 --at vdrain=$$rail --at stop_high=0,1 -j 2 \
 	    --out $$out/idle > $$out.idle.txt; \
-	  $(CROSS) $(CROSS_BLOCKS) --corner $$corner --samples 0 --at vdrain=$$rail -j 2 \
+	  $(CROSS) $(CROSS_BLOCKS) --corner $$corner --samples 0 -j 2 \
 	    --out $$out/blocks > $$out.blocks.txt; wait'
+	@for entry in tt:0.8 ss_hot:0.72; do corner=$${entry%%:*}; rail=$${entry##*:}; \
+	  echo "== $$corner with and without the estimated metal resistance"; \
+	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.44e9 --at strap=1,1e-6 -j 2 \
+	    --out build/crossings/straps/$$corner > build/crossings/straps/$$corner.txt & \
+	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.44e9 --schematic -j 1 \
+	    --out build/crossings/schematic/$$corner > build/crossings/schematic/$$corner.txt & \
+	done; wait
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 # detector calibration constant K, from the typical run at 0.8 V

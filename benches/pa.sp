@@ -6,6 +6,9 @@
 * input frequency; the band edges are 2.400 and 2.4835 GHz
 .param fin=2.44e9
 .csparam fin={fin}
+* strap: 1 keeps pa_core's estimated metal resistance, 1e-6 takes it out (make crossings compares them)
+.param strap=1
+.csparam strap={strap}
 .include ../circuit/pa_core.spice
 .include det_cal.inc
 

@@ -9,6 +9,9 @@
 .include detector.spice
 .include test_mux.spice
 
+* strap = 1 keeps the estimated metal resistance below; a bench may take it out with a small value
+.param strap=1
+
 .subckt pa_core RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
 
 * drive chain
@@ -26,13 +29,13 @@ Xnet    DRAIN RFOUT VDRAIN VSS load_net
 * 88 mohm/sq (0.031); the run to Cc, TopMetal1 20 um x 100 um, 5 sq at 18 mohm/sq (0.09); and the
 * mean of the output stage's own drain straps, 0.36 ohm on the P side and 0.08 on the N side
 * (layout/drv_last.py's estimate: current collected along the 117 um strap)
-Rrun_drv    DRV_OUT  DRV       0.34
+Rrun_drv    DRV_OUT  DRV       {0.34*strap}
 * switch drain straps and the cells' Metal1 strips, from layout/switch.py's own estimate
-Rstrap_d    SWITCH_D DRAIN_RUN 0.04
+Rstrap_d    SWITCH_D DRAIN_RUN {0.04*strap}
 * switch source straps and the cells' Metal1 strips, the same
-Rstrap_s    SWITCH_S VSS       0.04
+Rstrap_s    SWITCH_S VSS       {0.04*strap}
 * drain run from the switch's D port to C1, L1 and L2: TopMetal2, 20 um wide, 100 um long, 5 sq
-Rrun_drain  DRAIN_RUN DRAIN    0.055
+Rrun_drain  DRAIN_RUN DRAIN    {0.055*strap}
 
 * test mode
 Xdet    RFOUT VDET VREP DET_EN VDD12 VSS detector

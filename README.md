@@ -81,50 +81,73 @@ Printed without a row, same run: power-added efficiency 43.8% at tt; gate levels
 
 ## 3. Design
 
-The switch is 24 unit cells of 10 fingers (W 2400 um, L 0.45 um), each an instance of its own because the
+The switch is 32 unit cells of 10 fingers (W 2880 um, L 0.45 um), each an instance of its own because the
 model gives every instance a fixed gate resistance. Its gate swings about 0.95 V through Cc (17.9 pF). The gate
 mean comes from a diode-connected replica of the switch fed from the 1.2 V rail, so the low level tracks the
-switch's threshold (0.24 V at ff_cold against a 0.53 V threshold) and the high level stays near 1.22 V at the
-slow corners. A charge pump clocked by the driver output detects loss of drive, turns the bias off and pulls the
-gate to ground.
+switch's threshold and the high level stays near 1.2 V at the slow corners. A switched-capacitor pump clocked by
+the driver output (a 50 fF bucket charged to the 1.2 V rail while DRV is high and emptied into a leaky hold node
+while it is low) needs both phases of the drive, so a drive that stops low or high turns the bias off and pulls
+the gate and the bias node to ground within 4.5 ns.
 
-The network is sized by the calculator at RL 15 ohm with QL 1.5. Every coil has Q 10 at 2.44 GHz, so a high
-QL would cost most of the power; the second harmonic is instead shorted by the L-network's shunt arm, Cm in
-series with Lt resonant at 4.88 GHz. C1 is the switch's own 1 pF output capacitance, the feed coil's end
-capacitance and 0.15 pF more; C2 was retuned in simulation for efficiency at tt and ss_hot.
+The network is sized by the calculator at RL 12.5 ohm with QL 1.5 (`python3 -m pacalc design --power 29.5 --vdd
+0.8 --ql 1.5 --feed-l 6.16 --coil-r-series 2.0`). Every coil has Q 10 at 2.44 GHz, so a high QL would cost most of
+the power; the second harmonic is instead shorted by the L-network's shunt arm, Cm in series with Lt, resonant
+at 4.90 GHz with the TRAP node's parasitics and 50 pH of estimated return path. C1 is the switch's own output
+capacitance (1.17 pF on the schematic, 1.46 pF extracted), the feed coil's end capacitance and 0.15 pF more; C2 is
+0.65 of the calculator's value, retuned for power at ss_hot and a flat band.
 
 The detector is a PMOS source follower with its bulk on its source, peak-detecting the tapped output, and an
 equal replica at three times its current. The difference VDET - VREP is proportional to the output amplitude;
 the output power is estimated as ((V(TEST at VDET) - V(TEST at VREP)) / K)^2 / 100 with K from
-`benches/det_cal.inc` (`make det-cal`, the tt run at 0.8 V).
+`benches/det_cal.inc` (`make det-cal`, the tt run at 0.8 V on the extracted core).
 
-## 4. Use
+## 4. Layout
+
+Three blocks are drawn with the kit's PCells by one klayout.db script each (`layout/*.py`, explicit coordinates;
+`make layout` writes the GDS to `build/gds/`, none is committed). Each has its own configuration of kind analog
+(`signoff/switch.toml`, `drv_last.toml`, `detector.toml`): DRC in the kit's KLayout deck, LVS, extraction
+(capacitance only) and one row on the block alone. `signoff/anaverra.toml` simulates their extracted netlists in
+every whole-circuit row; the metal resistance that extraction leaves out is estimated in `circuit/pa_core.spice`
+(sheet resistance times squares). The pictures are written from the GDS by `layout/png.py`.
+
+| block | size | drawn as | picture |
+|---|---|---|---|
+| switch | 110 x 55 um | 4 x 8 cells, H-tree gate feed of equal length (59.6 um) to every cell on Metal3/Metal4, drain straps on TopMetal2 and source on TopMetal1, ptap ring and ties | `doc/img/switch.png` |
+| drv_last | 230 x 175 um | multi-finger output stage, drains on Metal2/Metal3, six 75 um decoupling cmim beside it, output on 12.8 um Metal3 | `doc/img/drv_last.png` |
+| detector | 79 x 77 um | follower and replica halves in A B B A with dummies, each half in its own n-well; 13 mirror units interdigitated around the diode; hold and tap capacitors side by side | `doc/img/detector.png` |
+
+The extraction splits the switch into its 320 fingers, each with the model's fixed gate resistance; the
+schematic's 32 cells turn on about 10 ps later than the extracted netlist (`signoff/pending`, switch_extracted_gate).
+
+## 5. Use
 
 Two commands serve the project.
 
 | command | what it does |
 |---|---|
-| `make sim` | the main job: the whole PA at typical (`signoff sim signoff/anaverra.toml pa --corner tt`), printing its figures |
-| `make test` | the tests: checks the generated coils against the calculator, runs pytest, then `signoff run` on each configuration in `signoff/` |
+| `make sim` | the main job: the whole PA once at typical, one drain rail, 2.44 GHz (`signoff sim signoff/anaverra.toml pa --corner tt --samples 0 --at vdrain=0.8 --at fin=2.44e9`), printing its figures |
+| `make test` | the tests: checks the generated coils against the calculator, draws the blocks, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make coils` writes the coil models from `design/coils.toml`; `make det-cal` remakes K. `python3 -m pacalc design
---power 25 --vdd 0.8 --ql 7` prints the Class-E network of the calculator.
+`make coils` writes the coil models from `design/coils.toml`; `make det-cal` remakes K; `make crossings` runs the
+corner crossings outside CI and writes `doc/crossings.md`. `python3 -m pacalc design --power 25 --vdd 0.8 --ql 7`
+prints the Class-E network of the calculator.
 
-The project needs `signoff`, its sign-off tool, with ngspice 45, Python 3.11 and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that
-everything that failed is on the pending list.
+The project needs `signoff`, its sign-off tool, with ngspice 45, Magic, Netgen, KLayout, Python 3.11 and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN
+means that everything that failed is on the pending list.
 
-## 5. Files
+## 6. Files
 
 The following table lists the folders.
 
 | folder | content |
 |---|---|
 | `circuit/` | block subcircuits; `coils/` holds generated coil models |
+| `layout/` | klayout.db scripts of the drawn blocks, and the picture writer |
 | `benches/` | ngspice decks: `pa`, `idle` and block benches |
 | `pacalc/` | network and coil calculator |
 | `design/` | coil geometries |
-| `tools/` | detector calibration |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, own cases in `tests/cases/` |
-| `doc/` | design review and design failures |
+| `tools/` | detector calibration, crossing table |
+| `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` holds the corners run outside CI |
+| `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossing table, layout pictures |
