@@ -105,14 +105,15 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - serious
      - Switch W 2880 um (32 cells of 90 um), driver 1.2x, network at RL 12.5 ohm with C2 retuned (three attempts,
        ``doc/failures.md`` entry 10); the activity detector rebuilt as a switched-capacitor pump (entry 11).
-       6.45 dBm at ss_hot on the schematic; 6.30 dBm extracted at 2.44 GHz, 6.05 dBm at 2.4835 GHz.
+       6.45 dBm at ss_hot on the schematic; 6.31 dBm on the extracted core at 2.44 GHz, 6.05 dBm at 2.4835 GHz.
      - ``pa`` pout_dbm at every corner, schematic then extracted; ``pout_band``.
    * - R13
      - The drive can stop high, with DRV held high: the gate is pushed up through Cc and the switch can sit on
        across the feed coil.
      - serious
      - The detector's pump needs both phases of DRV, so its hold node falls whether the drive stops high or low;
-       the gate is under 0.2 V within 4.5 ns. Drain current after the stop under 0.1 uA, output under -115 dBm.
+       the gate is under 0.2 V within 4.6 ns of a stop low (``bias_check``). After a stop high the drain current
+       is under 0.1 uA and the output under -119 dBm at every corner, with the switch at 2.55 V at most.
      - ``idle`` with stop_high = 1 at every corner: idle_high_stable, idle_high_current, idle_high_vds.
    * - R14
      - Extraction is capacitance only, so the drawn straps' resistance is not simulated.
@@ -124,7 +125,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - H3 -26.7 dBc and H5 -30.3 dBc at the load, with no row in the specification.
      - minor
      - None: the specification limits H2 alone; H3 and H5 are printed by ``pa`` and stated in the README
-       (-28.7 and -29.6 dBc at tt, extracted).
+       (-29.2 and -27.7 dBc at tt, -30.4 and -26.5 dBc at ff_cold, extracted core).
      - ``pa`` h3_dbc and h5_dbc, printed without a row.
    * - R16
      - Switch stress at ff with cap wcs, 0.88 V: vpeak 2.81 V in ``pa`` and 2.93 V in ``idle`` against the 3.0 V
@@ -139,14 +140,15 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - serious
      - Cm retuned with the TRAP node's parasitics and 50 pH of estimated return path: 4.90 GHz at typical caps.
        The cmim's +-10% moves it to 4.74 and 5.15 GHz, outside the 2f band (4.800 to 4.967 GHz) at both cap corners,
-       so the band rows carry it: H2 -37.5 dBc or better at the band edges at every corner (extracted).
+       so the band rows carry it: H2 -37.6 dBc or better at the band edges at every corner (extracted core).
      - ``h2_band`` at 2.400 and 2.4835 GHz at every corner; the crossing table.
    * - R18
      - Band tilt: output power fell 0.6 to 0.8 dB from 2.400 to 2.4835 GHz, to 5.14 dBm at ss_hot on the top
        channel, against the 1.0 dB ripple limit.
      - serious
-     - Network centred on the band with C2 (entry 10): 0.25 to 0.51 dB between the edges over the four corners
-       (extracted), 0.51 dB at ss_cold, 0.01 dB over the 0.5 dB aim.
+     - Network centred on the band with C2 (entry 10): 0.23 to 0.51 dB between the edges over the four corners
+       (extracted core), 0.51 dB at ss_cold, 0.01 dB over the 0.5 dB aim; the lowest edge power is 6.05 dBm at
+       ss_hot.
      - ``pout_band`` at every corner; the ripple row follows with the model (pending).
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process

@@ -41,43 +41,59 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-Every figure below is from the schematic (transistors, generated coil models, estimated wire loads), from
-`signoff run signoff/anaverra.toml` on this commit's circuits; nothing is drawn or extracted yet and the model
-is not built. Each corner runs at its own rails (tt 1.2/0.8 V 27 C, ss_hot 1.08/0.72 V 105 C, ss_cold
-1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C); the peak voltages are at the 0.88 V drain rail.
+The figures below are from `signoff run signoff/anaverra.toml` on commit a7f9136 (the CI run of that commit, on a
+clean clone). They are on the extracted core: the switch, drv_last and the detector are drawn and simulated from
+their extracted netlists (capacitance only, with pa_core's estimated metal resistance), while drv_front,
+gate_bias, load_net and test_mux are simulated from their schematics; signoff labels such rows "on the
+schematic" because four blocks have no layout. The model is not built. Each corner runs at its own rails
+(tt 1.2/0.8 V 27 C, ss_hot 1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at
+2.44 GHz unless a row says otherwise; the peak voltages are at the 0.88 V drain rail.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power, dBm | >= 7 at tt, >= 5 | 9.13 | 5.40 | 7.74 | 11.87 | schematic, `pa` |
-| drain efficiency, % | >= 30 at tt, >= 22 | 44.1 | 30.7 | 41.6 | 56.0 | schematic, `pa` |
-| peak drain voltage at 0.88 V, V | <= 3.3 | 2.37 | 2.02 | 2.42 | 2.56 | schematic, `pa` |
-| second harmonic at the load, dBc | <= -30 | -40.5 | -34.0 | -33.8 | -41.0 | schematic, `pa` |
-| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.004 | 0.23 | 0.25 | 0.42 | schematic, `pa` |
-| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.24 | | | | schematic, `pa` |
-| total DC power, mW | <= 70 at tt | 53.5 | 35.5 | 38.9 | 73.2 | schematic, `pa` |
-| output after loss of drive, dBm | <= -40 | -139 | -140 | -132 | -132 | schematic, `idle` |
+| output power, dBm | >= 7 at tt, >= 5 | 9.99 | 6.31 | 8.66 | 12.54 | extracted core, `pa` |
+| drain efficiency, % | >= 30 at tt, >= 22 | 46.8 | 34.8 | 47.0 | 57.5 | extracted core, `pa` |
+| peak drain voltage at 0.88 V, V | <= 3.3 | 2.02 | 1.80 | 2.08 | 2.16 | extracted core, `pa` |
+| second harmonic at the load, dBc | <= -30 | -46.9 | -40.3 | -40.4 | -41.3 | extracted core, `pa` |
+| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.014 | 0.21 | 0.24 | 0.44 | extracted core, `pa` |
+| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.11 | | | | extracted core, `pa` |
+| total DC power, mW | <= 70 at tt | 61.9 | 40.6 | 44.5 | 83.9 | extracted core, `pa` |
+| output after loss of drive, dBm | <= -40 | -134 | -143 | -136 | -129 | extracted core, `idle` |
 | power ripple over the band, dB | <= 1.0 | | | | | model, not built |
 | model against transistors, dB | <= 0.5 | | | | | model, not built |
-| stretch: drain efficiency at tt, % | >= 40 | 44.1 | | | | schematic, `pa` |
+| stretch: drain efficiency at tt, % | >= 40 | 46.8 | | | | extracted core, `pa` |
 
-The total DC power row holds at typical alone; 73.2 mW at ff_cold is printed for information.
-The project's own rows, from the same run, are in the next table.
+The total DC power row holds at typical alone; the other corners are printed for information. The project's own
+rows, from the same run, are in the next table.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.009 | 0.026 | 0.000 | schematic, `pa` |
-| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 2.37 | 2.02 | 2.42 | 2.56 | schematic, `pa` |
-| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 2.07 | 1.60 | 1.99 | 2.41 | schematic, `pa` |
-| switch V(D,S) after loss of drive at 0.88 V, V | <= 3.0 | 2.44 | 1.99 | 2.41 | 2.74 | schematic, `idle` |
-| drain current after loss of drive, mA | <= 1 | 0.0000 | 0.0001 | 0.0000 | 0.0000 | schematic, `idle` |
-| drv_last 20-80% edge, ps | <= 65 | 40.5 | 58.9 | 54.9 | 28.7 | schematic, `drv_edge` |
-| gate pull-down after loss of drive, ns | <= 10 | 6.6 | 9.6 | 9.7 | 4.5 | schematic, `bias_check` |
-| switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.006 | 0.000 | 0.001 | schematic, `switch_rc` |
-| detector block error over 0.55-0.95 V peak, dB | <= 1.0 | 0.16 | 0.34 | 0.16 | 0.29 | schematic, `det_transfer` |
+| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.13 / 9.81 | 6.49 / 6.05 | 8.88 / 8.37 | 12.64 / 12.41 | extracted core, `pa` |
+| second harmonic at the band edges, worst, dBc | <= -30 | -44.6 | -37.9 | -37.6 | -39.3 | extracted core, `pa` |
+| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.002 | 0.000 | 0.000 | extracted core, `pa` |
+| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 2.02 | 1.80 | 2.08 | 2.16 | extracted core, `pa` |
+| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 1.78 | 1.45 | 1.75 | 1.93 | extracted core, `pa` |
+| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 2.27 / 2.02 | 1.88 / 1.78 | 2.36 / 2.08 | 2.51 / 2.55 | extracted core, `idle` |
+| output after the drive stops high, dBm | <= -40 | -133 | -134 | -129 | -120 | extracted core, `idle` |
+| drain current after loss of drive, low / high, mA | <= 1 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | extracted core, `idle` |
+| drv_last 20-80% edge in the driver chain, ps | <= 65 | 40.3 | 61.0 | 58.9 | 28.6 | drv_last extracted, `drv_edge` |
+| gate pull-down after loss of drive, ns | <= 10 | 3.22 | 4.52 | 4.33 | 2.38 | drv_last and switch extracted, `bias_check` |
+| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 3.26 | | | | drv_last and switch extracted, `bias_check` |
+| switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
+| detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.14 | 0.25 | 0.05 | 0.37 | extracted detector, `det_transfer` |
 
-Printed without a row, same run: power-added efficiency 43.8% at tt; gate levels 0.27 to 1.23 V at tt and
-0.24 to 1.24 V at ff_cold; drain voltage at turn-on 0.27 to 0.51 V. Items not yet built or run are listed in
-`signoff/pending`, which CI prints.
+Printed without a row, same run, at 2.44 GHz: H3 and H5 at the load -29.2 and -27.7 dBc at tt (-30.4 and -26.5 dBc
+at ff_cold); power-added efficiency with both rails' DC power in the denominator 16.0% at tt (10.4 to 21.3% over
+the corners); gate levels 0.31 to 1.20 V at tt; drain at 0.86 V when the gate crosses 0.65 V at tt (0.55 to
+0.95 V over the corners: the network is tuned for power at ss_hot and a flat band, not for zero-voltage
+switching); switch Ron 1.53 ohm and Coss 1.46 pF at tt (extracted); the driver chain's 1.2 V power 38.0 mW at tt.
+
+The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
+alone, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each (switch_off as above; drv_last's edge
+from ideal 50 ps ramps into Cc and the drawn switch, 26.1 to 53.4 ps; the detector's own error without the mux,
+0.06 to 0.24 dB). The crossings (ff hot at the low rails, slow cold at the high rails, passives against
+transistors, sf and fs) are run outside CI by `make crossings` into `doc/crossings.md`. Items not yet built or
+run are listed in `signoff/pending`, which CI prints.
 
 ## 3. Design
 
@@ -87,7 +103,8 @@ mean comes from a diode-connected replica of the switch fed from the 1.2 V rail,
 switch's threshold and the high level stays near 1.2 V at the slow corners. A switched-capacitor pump clocked by
 the driver output (a 50 fF bucket charged to the 1.2 V rail while DRV is high and emptied into a leaky hold node
 while it is low) needs both phases of the drive, so a drive that stops low or high turns the bias off and pulls
-the gate and the bias node to ground within 4.5 ns.
+the gate and the bias node to ground: within 4.6 ns of a stop low (`bias_check`), and with no drain current
+left after a stop high (`idle` with stop_high = 1).
 
 The network is sized by the calculator at RL 12.5 ohm with QL 1.5 (`python3 -m pacalc design --power 29.5 --vdd
 0.8 --ql 1.5 --feed-l 6.16 --coil-r-series 2.0`). Every coil has Q 10 at 2.44 GHz, so a high QL would cost most of
