@@ -120,7 +120,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - minor
      - Estimated series resistances in ``pa_core`` (sheet resistance times squares, written beside each): switch
        drain and source straps 0.04 ohm each, drain run 0.055 ohm, drv_last's output and its run to Cc 0.34 ohm.
-     - ``pa`` on the extracted core with the estimates; pout with and without them in ``doc/crossings.md``.
+     - ``pa`` on the extracted core with the estimates; without them pout is 0.11 dB higher at tt and ss_hot
+       (``doc/crossings.md``).
    * - R15
      - H3 -26.7 dBc and H5 -30.3 dBc at the load, with no row in the specification.
      - minor
@@ -131,8 +132,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - Switch stress at ff with cap wcs, 0.88 V: vpeak 2.81 V in ``pa`` and 2.93 V in ``idle`` against the 3.0 V
        rating.
      - serious
-     - The lower RL and the larger C1 lower the drain peak: 2.15 V at ff_cold and 0.88 V in ``pa`` (extracted);
-       the ff, cap wcs crossing is in ``doc/crossings.md``.
+     - The lower RL and the larger C1 lower the drain peak: 2.16 V at ff_cold and 0.88 V in ``pa`` (extracted core).
+       At the ff, cap wcs crossing: 2.44 V in ``pa`` (2.4835 GHz) and 2.73 V in ``idle`` (``doc/crossings.md``).
      - vds_max, vgd_max, idle_vds and idle_high_vds at every corner; the crossing table.
    * - R17
      - The H2 trap sat at 4.77 GHz, under the 2f band: -31.7 dBc on the top channel at ss_cold and -30.2 dBc at the

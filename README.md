@@ -92,7 +92,10 @@ The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `d
 alone, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each (switch_off as above; drv_last's edge
 from ideal 50 ps ramps into Cc and the drawn switch, 26.1 to 53.4 ps; the detector's own error without the mux,
 0.06 to 0.24 dB). The crossings (ff hot at the low rails, slow cold at the high rails, passives against
-transistors, sf and fs) are run outside CI by `make crossings` into `doc/crossings.md`. Items not yet built or
+transistors, sf and fs) are run outside CI by `make crossings` into `doc/crossings.md` (commit 4fef56a): every row
+holds there but the switch's off-state current at ff and 105 C, 0.167 mA against 0.1 (listed in `signoff/pending`);
+the estimated metal resistance costs 0.11 dB of output power at tt and ss_hot, and the schematics alone give
+10.07 and 6.32 dBm against 9.99 and 6.31 dBm on the extracted core. Items not yet built or
 run are listed in `signoff/pending`, which CI prints.
 
 ## 3. Design

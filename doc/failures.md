@@ -116,3 +116,10 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   and reltol 1e-4 made every step dear.
 - **Fix:** KLU in the sign-off options (same figures); reltol 1e-3 and a 5 ps step limit in pa and idle: 199 s a pa
   run at tt, with output power 0.02 dB, H2 0.4 dB (at -46 dBc) and detector error 0.01 dB from the slow settings.
+
+## 17. Switch off-state current at ff and 105 C (crossing)
+- **Failed:** switch_rc ioff_ma 0.167 mA against 0.1 at the x_ff_hot crossing (ff, 105 C, 1.08/0.72 V), `make crossings`
+  on commit 4fef56a; the locked corners give 0.008 mA at most.
+- **Cause:** the hv threshold is lowest fast and hot, and the bench holds the gate at the fixed 0.35 V of ff_cold's
+  low level plus a Cgd kick; the replica bias puts the low level at 0.30 V there.
+- **Fix:** none yet; listed in `signoff/pending` with its figure.
