@@ -41,7 +41,7 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` on commit a7f9136 (the CI run of that commit, on a
+The figures below are from `signoff run signoff/anaverra.toml` on commits a7f9136 and 85b5468 (the CI runs of both, with equal figures, each on a
 clean clone). They are on the extracted core: the switch, drv_last and the detector are drawn and simulated from
 their extracted netlists (capacitance only, with pa_core's estimated metal resistance), while drv_front,
 gate_bias, load_net and test_mux are simulated from their schematics; signoff labels such rows "on the
