@@ -40,6 +40,11 @@ def figures(log):
     return {name: float(value) for name, value in FIGURE.findall(log.read_text(errors="replace"))}
 
 
+def cells(values, columns):
+    """A table row's cells: each column's figure, or 'none' where the run printed none of it."""
+    return [f"{values[name]:.4g}" if name in values else "none" for name in columns]
+
+
 def configuration(path):
     """The rows (about text: name and corners, None for every corner) and the drawn cells of a
     configuration, following its includes."""
@@ -93,20 +98,17 @@ def build(root, config=CONFIG):
     tables = {bench: [] for bench in COLUMNS}
     missed, elsewhere = [], []
     for corner in corners:
-        found = False
-        for logs in sorted(corner.glob("*/spec/*/*/run.log")):
+        runs = sorted(corner.glob("*/spec/*/*/run.log"))
+        if not runs:
+            raise TableError(f"{corner}: no run logs")
+        for logs in runs:
             bench, where = logs.parent.parent.name, logs.parent.name
             if bench not in COLUMNS:
                 raise TableError(f"{logs}: bench {bench} has no columns in this table")
             values = figures(logs)
-            cells = [f"{values[name]:.4g}" if name in values else "none" for name in COLUMNS[bench]]
-            if not values:
-                cells = ["no figures"] * max(1, len(COLUMNS[bench]))
-            tables[bench].append([corner.name, where.replace(corner.name + "_", "", 1) or "-", *cells])
-            found = True
-        if not found:
-            raise TableError(f"{corner}: no run logs")
-        ran = {logs.parent.parent.name for logs in corner.glob("*/spec/*/*/run.log")}
+            row = cells(values, COLUMNS[bench]) if values else ["no figures"] * max(1, len(COLUMNS[bench]))
+            tables[bench].append([corner.name, where.replace(corner.name + "_", "", 1) or "-", *row])
+        ran = {logs.parent.parent.name for logs in runs}
         if ran != set(COLUMNS):
             raise TableError(f"{corner}: no runs of {', '.join(sorted(set(COLUMNS) - ran))}")
         for table in sorted(corner.glob("*/spec/table.md")):
@@ -133,10 +135,9 @@ def build(root, config=CONFIG):
             raise TableError(f"{root}/{folder} holds no pa runs")
         lines += [f"## {title}", "", "| corner | where | pout_dbm | de_pct | det_err_db |", "|---|---|---|---|---|"]
         for logs in logs_found:
-            values = figures(logs)
-            cells = [f"{values[name]:.4g}" if name in values else "none" for name in ("pout_dbm", "de_pct", "det_err_db")]
+            row = cells(figures(logs), ("pout_dbm", "de_pct", "det_err_db"))
             corner = logs.parents[3].name
-            lines.append(f"| {corner} | {logs.parent.name.replace(corner + '_', '', 1)} | {' | '.join(cells)} |")
+            lines.append(f"| {corner} | {logs.parent.name.replace(corner + '_', '', 1)} | {' | '.join(row)} |")
         lines.append("")
     lines += ["## Rows missed or not measured", ""]
     lines += [f"- {row}" for row in missed] or ["None."]
