@@ -25,7 +25,7 @@ COLUMNS = {
     "drv_edge": ["edge_ps"],
     "bias_check": ["settle_ns", "pulldown_ns"],
     "det_transfer": ["err_db_max"],
-    "mux_check": [],
+    "mux_check": ["sel1_v", "sel0_v", "off_v", "settle_ns"],
 }
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -124,7 +124,7 @@ def build(root, config=CONFIG):
     for bench, columns in COLUMNS.items():
         if not tables[bench]:
             continue
-        heads = ["corner", "where", *(columns or ["(printed)"])]
+        heads = ["corner", "where", *columns]
         lines += [f"## {bench}", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
         lines += ["| " + " | ".join(row) + " |" for row in tables[bench]]
         lines.append("")

@@ -98,15 +98,15 @@ Runs of `make crossings` (signoff sim on signoff/crossings/anaverra-crossings.to
 
 ## mux_check
 
-| corner | where | (printed) |
-|---|---|---|
-| x_ff_cap_wcs | x_ff_cap_wcs |
-| x_ff_hot | x_ff_hot |
-| x_fs | x_fs |
-| x_sf | x_sf |
-| x_ss_cap_bcs | x_ss_cap_bcs |
-| x_ss_cold_hi | x_ss_cold_hi |
-| x_ss_res_bcs | x_ss_res_bcs |
+| corner | where | sel1_v | sel0_v | off_v | settle_ns |
+|---|---|---|---|---|---|
+| x_ff_cap_wcs | x_ff_cap_wcs | 0.5998 | 0.3002 | 0.4501 | 7.863 |
+| x_ff_hot | x_ff_hot | 0.5998 | 0.3002 | 0.453 | 8.22 |
+| x_fs | x_fs | 0.5998 | 0.3002 | 0.4525 | 8.532 |
+| x_sf | x_sf | 0.5998 | 0.3002 | 0.4528 | 8.502 |
+| x_ss_cap_bcs | x_ss_cap_bcs | 0.5998 | 0.3002 | 0.4524 | 9.255 |
+| x_ss_cold_hi | x_ss_cold_hi | 0.5998 | 0.3002 | 0.45 | 8.053 |
+| x_ss_res_bcs | x_ss_res_bcs | 0.5998 | 0.3002 | 0.4524 | 9.255 |
 
 ## pa with and without pa_core's estimated metal resistance (strap 1 and 1e-6)
 
