@@ -6,6 +6,8 @@
 .param kcal=-0.3513
 .include ../circuit/detector.spice
 .include ../circuit/test_mux.spice
+* the product's K, for the floor read through the pa bench's formula
+.include det_cal.inc
 
 * 1.2 V rail
 Vsupply supply 0 {vdd}
@@ -46,6 +48,12 @@ let level = vrep_final - 1m
 meas tran vrep_at when v(vrep)=level cross=last
 let start_ns = (vrep_at - 1.1n)*1e9
 set start = "$&start_ns"
+
+* floor: VDET - VREP with no RF at the test pin, Vsg(I0) - Vsg(3 I0)
+meas tran vdet_floor avg v(test) from=20n to=24.918n
+meas tran vrep_floor avg v(test) from=35.1n to=40n
+let floor_v = vdet_floor - vrep_floor
+set floor = "$&floor_v"
 
 * transfer, one run per amplitude
 * Reads: 12 whole cycles from 15 ns after the RF starts and from 10 ns
@@ -102,8 +110,10 @@ let vdet_drift_mv = max($drift055, max($drift075, $drift095))
 let settle_mv = $settle
 let det_pdc_mw = $power
 let start_ns = $start
+let floor_mv = $floor*1e3
+let floor_dbm = 10*log10((($floor/kdet)^2/100)/1e-3)
 print vdiff_a055 vdiff_a075 vdiff_a095 k_a075
 print err_a055 err_a075 err_a095 err_db_max
-print vdet_drift_mv settle_mv det_pdc_mw start_ns
+print vdet_drift_mv settle_mv det_pdc_mw start_ns floor_mv floor_dbm
 .endc
 .end

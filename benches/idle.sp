@@ -17,18 +17,29 @@ Vdrain_src vdrain_s 0 {vdrain}
 Rdrain     vdrain_s vdrain_r 0.5
 Ldrain     vdrain_r vdrain   0.5n
 
-* RF input: 2.44 GHz for 60 cycles (about 24.6 ns), then held low, or with stop_high
-* a step in series rises with the 61st edge and holds the input high
-Vrf   rf_s   rf_pls 0 pulse(0 {vdd} 0 40p 40p 164.836p 409.836p 60)
-Vstop rf_pls 0 pwl(0 0 24.59016n 0 24.63016n {stop_high*vdd})
+* RF input: 2.44 GHz for 88 cycles (about 36.1 ns), then held low, or with stop_high
+* a step in series rises with the 89th edge and holds the input high
+Vrf   rf_s   rf_pls 0 pulse(0 {vdd} 0 40p 40p 164.836p 409.836p 88)
+Vstop rf_pls 0 pwl(0 0 36.06557n 0 36.10557n {stop_high*vdd})
 Rrf   rf_s   rfin 50
 
-* controls, 200 ps edges; every enable stays high after the sequence
-Vdrv_en  drv_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
-Vdet_en  det_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
-Vbias_en bias_en 0 pwl(0 0 5.5n 0 5.7n {vdd})
-Vtm_on   tm_on   0 0
-Vtm_sel  tm_sel  0 0
+* pa_ctrl drives the enables: Icarus through d_cosim, 250 MHz control clock,
+* rising edges at 0.1 + 4k ns. Reset is released and EN rises at 0.6 ns: DRV_EN and
+* DET_EN follow at 12.1 ns, BIAS_EN at 16.1 ns, and EN stays high; TEST_EN stays low
+Vclk      clk      0 pulse(0 {vdd} 0 200p 200p 1.8n 4n)
+Vrst_n    rst_n    0 pwl(0 0 0.5n 0 0.7n {vdd})
+Ven       en       0 pwl(0 0 0.5n 0 0.7n {vdd})
+Vtest_en  test_en  0 0
+Vtest_sel test_sel 0 0
+
+* bridges: threshold at mid-rail in, 200 ps edges and the 1.2 V rail's levels out;
+* XSPICE's 1 ns default delays are set to 1 ps
+Actl_in  [clk rst_n en test_en test_sel] [d_clk d_rst_n d_en d_test_en d_test_sel] ctl_in
+.model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Actl     [d_clk d_rst_n d_en d_test_en d_test_sel] [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pa_ctrl.vvp"] delay=1e-12
+Actl_out [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] [drv_en bias_en det_en tm_on tm_sel] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * pad and 50 ohm load
 Cpad  rfout 0 150f
@@ -41,23 +52,23 @@ Ctester test 0 1p
 .save v(rfout) v(vdrain) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate) i(vdrain_src)
 
 .control
-tran 1p 50n 0 5p
+tran 1p 61.5n 0 5p
 
-* output at 2.44 GHz in 20 cycles that start 15 ns after the last drive edge
+* output at 2.44 GHz in 20 cycles that start 15 ns after the last drive edge (36.07 ns)
 let c1 = v(rfout)*cos(2*pi*2.44e9*time)
 let s1 = v(rfout)*sin(2*pi*2.44e9*time)
-meas tran a1 integ c1 from=39.59n to=47.78672n
-meas tran b1 integ s1 from=39.59n to=47.78672n
+meas tran a1 integ c1 from=51.0656n to=59.2623n
+meas tran b1 integ s1 from=51.0656n to=59.2623n
 let v1 = 2*sqrt(a1^2 + b1^2)/8.19672e-9
 * a floor of 1e-21 W keeps the logarithm finite when the output is silent
 let out_dbm = 10*log10((v1^2/100 + 1e-21)/1e-3)
 
 * drain current in the same window; stress over the whole run
-meas tran idrain_a avg i(vdrain_src) from=39.59n to=47.78672n
+meas tran idrain_a avg i(vdrain_src) from=51.0656n to=59.2623n
 let idrain_ma = -idrain_a*1e3
 let vds = v(xpa.switch_d) - v(xpa.switch_s)
-meas tran vds_max_v max vds from=0 to=50n
-meas tran vgate_idle_v avg v(xpa.gate) from=39.59n to=47.78672n
+meas tran vds_max_v max vds from=0 to=61.5n
+meas tran vgate_idle_v avg v(xpa.gate) from=51.0656n to=59.2623n
 
 print out_dbm idrain_ma vds_max_v vgate_idle_v
 .endc

@@ -9,6 +9,8 @@
 * strap: 1 keeps pa_core's estimated metal resistance, 1e-6 takes it out (make crossings compares them)
 .param strap=1
 .csparam strap={strap}
+* mid-rail of the enables, for their timing
+.csparam logic_mid={vdd/2}
 .include ../circuit/pa_core.spice
 .include det_cal.inc
 
@@ -26,12 +28,25 @@ Ldrain     vdrain_r vdrain   0.5n
 Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p {0.5/fin-40p} {1/fin})
 Rrf rf_s rfin 50
 
-* controls, 200 ps edges; enable steps are 5 ns apart (the sequencer's order, shorter than its clock)
-Vdrv_en  drv_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 61.5n {vdd} 61.7n 0)
-Vdet_en  det_en  0 pwl(0 0 0.5n 0 0.7n {vdd} 61.5n {vdd} 61.7n 0)
-Vbias_en bias_en 0 pwl(0 0 5.5n 0 5.7n {vdd} 56.5n {vdd} 56.7n 0)
-Vtm_on   tm_on   0 pwl(0 0 0.5n 0 0.7n {vdd})
-Vtm_sel  tm_sel  0 pwl(0 0 0.5n 0 0.7n {vdd} 45.5n {vdd} 45.7n 0)
+* pa_ctrl drives the enables: Icarus through d_cosim, 250 MHz control clock
+* (the top of its range), rising edges at 0.1 + 4k ns. Reset is released and EN,
+* TEST_EN and TEST_SEL rise at 0.6 ns: DRV_EN and DET_EN follow at the 12.1 ns edge,
+* BIAS_EN at 16.1. TEST_SEL falls at 46 ns (TM_SEL at 56.1), EN at 58 ns (BIAS_EN
+* off at 68.1, DRV_EN at 72.1).
+Vclk      clk      0 pulse(0 {vdd} 0 200p 200p 1.8n 4n)
+Vrst_n    rst_n    0 pwl(0 0 0.5n 0 0.7n {vdd})
+Ven       en       0 pwl(0 0 0.5n 0 0.7n {vdd} 57.9n {vdd} 58.1n 0)
+Vtest_en  test_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
+Vtest_sel test_sel 0 pwl(0 0 0.5n 0 0.7n {vdd} 45.9n {vdd} 46.1n 0)
+
+* bridges: threshold at mid-rail in, 200 ps edges and the 1.2 V rail's levels out;
+* XSPICE's 1 ns default delays are set to 1 ps
+Actl_in  [clk rst_n en test_en test_sel] [d_clk d_rst_n d_en d_test_en d_test_sel] ctl_in
+.model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Actl     [d_clk d_rst_n d_en d_test_en d_test_sel] [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] ctl
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pa_ctrl.vvp"] delay=1e-12
+Actl_out [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] [drv_en bias_en det_en tm_on tm_sel] ctl_out
+.model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * pad and 50 ohm load
 Cpad  rfout 0 150f
@@ -41,17 +56,17 @@ Rload rfout 0 50
 Rtester test 0 1meg
 Ctester test 0 1p
 
-.save v(rfout) v(rfin) v(test) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate)
+.save v(rfout) v(rfin) v(test) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate) v(drv_en) v(bias_en)
 + i(vdrain_src) i(vdd12_src) i(vrf)
 
 .control
 set num_threads=1
-tran 1p 69n 0 5p
+tran 1p 80n 0 5p
 
-* windows A and B of 20 whole cycles each, from 28.5 ns; B ends by 45.2 ns at 2.400 GHz,
-* before the mux turns at 45.5 ns
+* windows A and B of 20 whole cycles each, from 39.1 ns (23 ns after BIAS_EN); B ends
+* by 55.8 ns at 2.400 GHz, before the mux turns at 56.1 ns
 let per = 1/fin
-let ta = 28.5e-9
+let ta = 39.1e-9
 let tb = ta + 20*per
 let tc = tb + 20*per
 let tw = 20*per
@@ -103,9 +118,9 @@ let pae_total_pct = 100*(pout_w - pin_w)/(pdrain_w + p12_w)
 * switch stress over the whole run, disable segment included, at the switch's own pins
 let vds = v(xpa.switch_d) - v(xpa.switch_s)
 let vgd = v(xpa.switch_d) - v(xpa.gate)
-meas tran vpeak_v max vds from=0 to=69n
-meas tran vds_max_v max vds from=0 to=69n
-meas tran vgd_max_v max vgd from=0 to=69n
+meas tran vpeak_v max vds from=0 to=80n
+meas tran vds_max_v max vds from=0 to=80n
+meas tran vgd_max_v max vgd from=0 to=80n
 
 * gate levels and drain voltage at turn-on (gate through 0.65 V, the nominal threshold), window B
 meas tran vgate_lo_v min v(xpa.gate) from=$&tb to=$&tc
@@ -114,13 +129,48 @@ meas tran t_on when v(xpa.gate)=0.65 rise=last from=$&tb to=$&tc
 meas tran zvs_v find vds at=$&t_on
 
 * detector read at the test pin: VDET, then VREP after the mux turns
-meas tran vtest_det avg v(test) from=42.4n to=45.4n
-meas tran vtest_rep avg v(test) from=53n to=56n
+meas tran vtest_det avg v(test) from=53n to=56n
+meas tran vtest_rep avg v(test) from=63.6n to=66.6n
 let pdet_w = ((vtest_det - vtest_rep)/kdet)^2/100
+let pdet_dbm = 10*log10(pdet_w/1e-3)
 let det_err_db = abs(10*log10(pdet_w/pout_w))
+
+* enable timing from pa_ctrl, for the record
+meas tran t_drv_on when v(drv_en)=$&logic_mid rise=1
+meas tran t_bias_on when v(bias_en)=$&logic_mid rise=1
+meas tran t_bias_off when v(bias_en)=$&logic_mid fall=1
+meas tran t_drv_off when v(drv_en)=$&logic_mid fall=1
+let bias_lag_ns = (t_bias_on - t_drv_on)*1e9
+let drv_lag_ns = (t_drv_off - t_bias_off)*1e9
+
+* drain, gate and RFOUT over the last three cycles of window B, for the datasheet:
+* linearize makes a plot at the 1 ps step, which is sliced by index and copied to a
+* plot of its own (wrdata writes past the end of a slice); the figures above are
+* measured first
+let i_from = floor((tc - 3*per)/1e-12)
+let i_to = floor(tc/1e-12)
+set i_from = "$&i_from"
+set i_to = "$&i_to"
+let wave_vds = vds
+let wave_gate = v(xpa.gate)
+let wave_out = v(rfout)
+linearize wave_vds wave_gate wave_out
+set linear = "$curplot"
+let wt = time[$i_from,$i_to]
+let wd = wave_vds[$i_from,$i_to]
+let wg = wave_gate[$i_from,$i_to]
+let wo = wave_out[$i_from,$i_to]
+setplot new
+let time_s = {$linear}.wt
+let drain_v = {$linear}.wd
+let gate_v = {$linear}.wg
+let rfout_v = {$linear}.wo
+setscale time_s
+wrdata pa_waves.txt drain_v gate_v rfout_v
+setplot tran1
 
 print pout_dbm de_pct vpeak_v h2_dbc pdc_mw det_err_db
 print settle_db vds_max_v vgd_max_v vgate_lo_v vgate_hi_v zvs_v pae_pct
-print h3_dbc h5_dbc pae_total_pct
+print h3_dbc h5_dbc pae_total_pct pdet_dbm bias_lag_ns drv_lag_ns
 .endc
 .end

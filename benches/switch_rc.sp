@@ -5,12 +5,15 @@
 .param vdd=1.2 vdrain=0.8
 * gate levels: the high level at tt, and the worst low level (ff_cold) plus a 0.1 V Cgd kick
 .param vgon=1.25 vgoff=0.35
+* drain voltage of the on-resistance run (the model's fit also reads it at 0.2 V)
+.param vdon=0.05
+.csparam vdon={vdon}
 .include ../circuit/switch.spice
 
-* on-resistance, 50 mV across
+* on-resistance, vdon across
 Xon don gon 0 switch
 Vgon gon 0 {vgon}
-Vdon don 0 0.05
+Vdon don 0 {vdon}
 
 * output capacitance at the drain rail, gate held off
 Xcap dcap 0 0 switch
@@ -23,7 +26,7 @@ Vdoff doff 0 3.0
 
 .control
 op
-let ron_ohm = -0.05/i(vdon)
+let ron_ohm = -vdon/i(vdon)
 let ioff_ma = -i(vdoff)*1e3
 print ron_ohm ioff_ma
 ac lin 1 2.44e9 2.44e9

@@ -151,6 +151,44 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        (extracted core), 0.51 dB at ss_cold, 0.01 dB over the 0.5 dB aim; the lowest edge power is 6.05 dBm at
        ss_hot.
      - ``pout_band`` at every corner; the ripple row follows with the model (pending).
+   * - R19
+     - Detector floor: with the PA off and the detector on, VDET - VREP is Vsg(I0) - Vsg(3 I0), which the
+       formula P = ((VDET - VREP)/K)^2/100 reads as output power.
+     - minor
+     - None in the circuit: the floor is -85 to -96 mV, read as -2.2 to -1.2 dBm over the four corners
+       (``det_transfer`` with no RF, extracted detector and schematic mux, ``signoff sim`` at each corner). The
+       datasheet's test procedure treats readings under the floor as no output; the least output that a tester
+       must read is 5 dBm.
+     - ``det_floor`` (at most 0 dBm) at every corner; the datasheet's floor table.
+   * - R20
+     - Sequence: BIAS_EN rising with or before DRV_EN biases the switch with no drive; DRV_EN falling with BIAS_EN
+       leaves the gate biased for an instant with the drive stopped.
+     - serious
+     - pa_ctrl raises BIAS_EN one clock after DRV_EN, and holds DRV_EN and DET_EN one clock after BIAS_EN falls;
+       BIAS_EN is never high while DRV_EN is low. In the pa run the lags are 4.0 ns each at the bench's 250 MHz.
+     - ``logic_bench`` (the bench around the model); the planted fault ``bias_with_drv``; ``pa`` prints
+       bias_lag_ns and drv_lag_ns.
+   * - R21
+     - An enable unknown after reset, which d_cosim would hand to the analog blocks as a known level.
+     - serious
+     - Every output register is reset asynchronously, the reset is released on the clock, and the input
+       synchronisers are reset by RST_N itself. Unknown states are judged in Icarus alone.
+     - ``logic_reset`` (unknown_outputs).
+   * - R22
+     - EN, TEST_EN, TEST_SEL and RST_N arrive unrelated to the control clock.
+     - minor
+     - Two-stage synchronisers; the flow's constraints bound those inputs to one 4 ns clock period and take no
+       hold check on them. Hold slack at the fast corner with the 5% derate is the smallest margin of the block.
+     - ``flow_setup`` and ``flow_hold`` at the slow and fast corners.
+   * - R23
+     - Model against transistors at the slow corners: with Ron at 50 mV and an ideal turn-off, the model read
+       0.69 dB high at ss_cold and 0.87 dB at ss_hot against the 0.5 dB limit.
+     - serious
+     - Two losses added from block runs: Ron's rise with the channel voltage (switch_rc at 50 mV and 0.2 V) at the
+       switch's current, and the turn-off overlap from drv_edge's edge and gate levels (entry 25). At tt the
+       model bench gives 0.012 dB on the extracted core.
+     - ``model_agree`` and ``ripple`` at every corner; the planted fault ``trap_coil_swapped`` (ripple 1.42 dB at
+       tt against 0.37).
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

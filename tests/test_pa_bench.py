@@ -40,7 +40,7 @@ def run(tmp_path, include_cal=True, bench="pa", deck_params=None, **params):
     """A committed whole-circuit deck, with pa_core replaced by the stub and the parameters of both set."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     assert ".include ../circuit/pa_core.spice" in deck
-    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice").replace("$ROOT", str(ROOT))
     deck = with_params(deck, deck_params or {})
     if include_cal:
         shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
@@ -56,7 +56,8 @@ def test_known_answer(tmp_path):
     assert figures["pout_dbm"] == pytest.approx(dbm(0.8), abs=0.02)
     assert figures["h2_dbc"] == pytest.approx(20 * math.log10(0.016 / 0.8), abs=0.1)
     assert figures["h3_dbc"] == pytest.approx(20 * math.log10(0.04 / 0.8), abs=0.1)
-    assert figures["h5_dbc"] == pytest.approx(20 * math.log10(0.008 / 0.8), abs=0.1)
+    # the fifth harmonic (12.2 GHz) is sampled at the deck's 5 ps step limit, about 16 points a cycle
+    assert figures["h5_dbc"] == pytest.approx(20 * math.log10(0.008 / 0.8), abs=0.3)
     # power at the pins, behind the bench's 0.5 ohm rail resistors
     drain_mw = (0.8 * 32 / 32.5) ** 2 / 32 * 1e3
     rail_mw = (1.2 * 48 / 48.5) ** 2 / 48 * 1e3
@@ -71,6 +72,32 @@ def test_known_answer(tmp_path):
     assert figures["vgate_hi_v"] == pytest.approx(1.3, abs=0.01)
     assert figures["zvs_v"] == pytest.approx(0.1, abs=0.01)
     assert figures["settle_db"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_detector_reading_known_answer(tmp_path):
+    # a difference of K times 0.4 V reads 0.4 V of amplitude, 6 dB under the 0.8 V output
+    figures, _ = run(tmp_path, vdet=0.60 + K * 0.4, vrep=0.60)
+    assert figures["pdet_dbm"] == pytest.approx(dbm(0.4), abs=0.03)
+    assert figures["det_err_db"] == pytest.approx(20 * math.log10(2), abs=0.03)
+
+
+def test_enable_sequence_from_pa_ctrl(tmp_path):
+    # BIAS_EN one 4 ns clock after DRV_EN, and DRV_EN one clock after BIAS_EN falls
+    figures, _ = run(tmp_path)
+    assert figures["bias_lag_ns"] == pytest.approx(4.0, abs=0.05)
+    assert figures["drv_lag_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_waveform_file_holds_three_cycles(tmp_path):
+    run(tmp_path)
+    rows = [[float(value) for value in line.split()] for line in (tmp_path / "pa_waves.txt").read_text().splitlines()]
+    assert all(len(row) == 6 for row in rows)
+    time = [row[0] for row in rows]
+    assert time[-1] - time[0] == pytest.approx(3 / 2.44e9, abs=2e-12)
+    # the stub's gate pulses between 0.3 and 1.3 V, its drain peaks at 2.5 V
+    assert min(row[3] for row in rows) == pytest.approx(0.3, abs=0.01)
+    assert max(row[3] for row in rows) == pytest.approx(1.3, abs=0.01)
+    assert max(row[1] for row in rows) == pytest.approx(2.5, abs=0.01)
 
 
 @pytest.mark.parametrize("fin", [2.4e9, 2.4835e9])
@@ -120,12 +147,13 @@ def test_idle_known_answer(tmp_path):
 
 
 def test_idle_stop_high_holds_the_input_high(tmp_path):
-    # the stub ignores its input, so read the RF input node itself: low after 60 cycles, or high with stop_high
+    # the stub ignores its input, so read the RF input node itself: low after 88 cycles, or high with stop_high
     for stop_high, level in ((0, 0.0), (1, 1.2)):
         deck = (ROOT / "benches" / "idle.sp").read_text().replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+        deck = deck.replace("$ROOT", str(ROOT))
         deck = with_params(deck, {"stop_high": stop_high})
         deck = deck.replace(".save v(rfout)", ".save v(rf_s) v(rfout)")
-        deck = deck.replace("print out_dbm", "meas tran rf_late avg v(rf_s) from=30n to=40n\nprint rf_late out_dbm")
+        deck = deck.replace("print out_dbm", "meas tran rf_late avg v(rf_s) from=40n to=50n\nprint rf_late out_dbm")
         folder = tmp_path / f"stop{stop_high}"
         folder.mkdir()
         figures, _ = simulate(folder, deck, STUB.read_text())
@@ -145,6 +173,7 @@ def run_transfer(tmp_path, **params):
         deck = deck.replace(f".include ../circuit/{name}.spice", "")
     deck = deck.replace(".param kcal=", ".include stub.spice\n.param kcal=", 1)
     stub = with_params((ROOT / "tests" / "cases" / "detector_stub.spice").read_text(), params)
+    shutil.copy(ROOT / "benches" / "det_cal.inc", tmp_path)
     return simulate(tmp_path, deck, stub)[0]
 
 
@@ -159,6 +188,13 @@ def test_transfer_known_answer(tmp_path):
 def test_transfer_worst_in_both_orders(tmp_path, gains, worst):
     figures = run_transfer(tmp_path, g055=gains[0], g075=gains[1], g095=gains[2])
     assert figures["err_db_max"] == pytest.approx(worst, abs=0.02)
+
+
+def test_transfer_floor_known_answer(tmp_path):
+    # an offset of -85 mV with no RF: reads (0.085/K)^2/100 W through the pa bench's formula
+    figures = run_transfer(tmp_path, offset=-0.085)
+    assert figures["floor_mv"] == pytest.approx(-85, abs=0.5)
+    assert figures["floor_dbm"] == pytest.approx(10 * math.log10((0.085 / K) ** 2 / 100 / 1e-3), abs=0.05)
 
 
 def run_core(tmp_path, drop_detector=False, **params):

@@ -6,9 +6,9 @@
 .subckt pa_core RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
 
 * RFOUT at fstub: fundamental, an in-phase step at the start of window B
-* (28.5 ns and 20 cycles), second, third and fifth harmonics
+* (39.1 ns and 20 cycles), second, third and fifth harmonics
 Vfund RFOUT n1 sin(0 {amp1} {fstub})
-Vstep n1 n2 sin(0 {step} {fstub} {28.5n + 20/fstub} 0 {360*fstub*(28.5n + 20/fstub)})
+Vstep n1 n2 sin(0 {step} {fstub} {39.1n + 20/fstub} 0 {360*fstub*(39.1n + 20/fstub)})
 Vsecond n2 n3 sin(0 {amp2} {2*fstub})
 Vthird n3 n5 sin(0 {amp3} {3*fstub})
 Vfifth n5 VSS sin(0 {amp5} {5*fstub})
@@ -24,5 +24,5 @@ Vdrain switch_d switch_s pulse(0.1 2.5 205p 100p 100p 1p 409.836p)
 Vgate gate VSS pulse(0.3 1.3 0 40p 40p 164.836p 409.836p)
 
 * test pin: VDET until the mux turns, then VREP
-Vtest TEST VSS pwl(0 {vdet} 45.6n {vdet} 45.7n {vrep})
+Vtest TEST VSS pwl(0 {vdet} 56.1n {vdet} 56.2n {vrep})
 .ends pa_core

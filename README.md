@@ -24,6 +24,8 @@ RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1,
                                                                    VSS                    |
                detector: PMOS peak follower + hold C -> VDET --+                         VSS
                          replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
+
+CLK RST_N EN TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
 ```
 
 The blocks are listed in the following table.
@@ -38,6 +40,7 @@ The blocks are listed in the following table.
 | detector | `circuit/detector.spice` | RFOUT VDET VREP DET_EN VDD12 VSS |
 | test mux | `circuit/test_mux.spice` | VDET VREP TEST TM_ON TM_SEL VDD12 VSS |
 | analog top | `circuit/pa_core.spice` | RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN BIAS_EN DET_EN TM_ON TM_SEL |
+| control logic | `rtl/pa_ctrl.sv` | clk rst_n en test_en test_sel to drv_en bias_en det_en tm_on tm_sel |
 
 ## 2. Results
 
@@ -121,6 +124,22 @@ equal replica at three times its current. The difference VDET - VREP is proporti
 the output power is estimated as ((V(TEST at VDET) - V(TEST at VREP)) / K)^2 / 100 with K from
 `benches/det_cal.inc` (`make det-cal`, the tt run at 0.8 V on the extracted core).
 
+pa_ctrl (`rtl/pa_ctrl.sv`) sequences the enables from a control clock of up to 250 MHz (50 MHz nominal). RST_N
+clears every enable at once and is released on the clock; EN, TEST_EN and TEST_SEL pass two-stage synchronisers.
+EN rising sets DRV_EN and DET_EN, and BIAS_EN one clock later; EN falling clears BIAS_EN first and DRV_EN and
+DET_EN one clock later. The `pa` and `idle` benches run pa_ctrl itself in Icarus through ngspice's d_cosim, at
+250 MHz, with bridges of 200 ps edges at the 1.2 V rail's levels; the flow takes it through the kit's stock
+OpenROAD flow to a routed block.
+
+The Verilog-A model (`model/anaverra_pa.va`) solves the Class-E drain for an arbitrary load in closed form: a
+sinusoidal output current, the switch on for the gate's duty through Ron with the exact RC solution (so a turn-on
+above zero voltage dumps the drain capacitance), and the network's input impedance and transfer at the frequency
+from its element values and each coil's loss with TopMetal2's temperature coefficient. Ron rises with the voltage
+across the channel and is taken at the switch's current; the turn-off overlap costs I_off^2 t_off^2 / (24 C) a
+cycle. Its parameters are fitted at each corner from block runs only (`switch_rc` at three points, `drv_edge`, an AC
+run of `load_net`, the detector alone), by `tools/model_fit.py`; the `model` bench compares it with a whole-circuit
+`pa` run at the same corner.
+
 ## 4. Layout
 
 Three blocks are drawn with the kit's PCells by one klayout.db script each (`layout/*.py`, explicit coordinates;
@@ -149,12 +168,16 @@ Two commands serve the project.
 | `make test` | the tests: checks the generated coils against the calculator, draws the blocks, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
 `make coils` writes the coil models from `design/coils.toml`; `make det-cal` remakes K; `make crossings` runs the
-corner crossings outside CI and writes `doc/crossings.md`. `python3 -m pacalc design --power 25 --vdd 0.8 --ql 7`
-prints the Class-E network of the calculator.
+corner crossings outside CI and writes `doc/crossings.md`; `make rtl` compiles pa_ctrl for Icarus and `make model`
+compiles the Verilog-A model with OpenVAF (both are built by `make sim` and `make test`); `make sweeps` writes the
+model's band, supply and temperature sweeps to `doc/model_sweeps.csv`; `make datasheet RUN=<sign-off run folder>`
+writes the datasheet's tables and plots from a sign-off run and the sweeps. `python3 -m pacalc design --power 25
+--vdd 0.8 --ql 7` prints the Class-E network of the calculator.
 
-The project needs `signoff`, its sign-off tool, with ngspice 45, Magic, Netgen, KLayout, Python 3.11 and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list.
+The project needs `signoff`, its sign-off tool, with ngspice 45, Icarus Verilog, OpenVAF, Yosys and OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3.11 and the IHP SG13G2 kit under
+`$PDK_ROOT`; `make datasheet` also needs matplotlib. Only the last line of `signoff run`, SIGNOFF PASS, is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 6. Files
 
@@ -164,10 +187,13 @@ The following table lists the folders.
 |---|---|
 | `circuit/` | block subcircuits; `coils/` holds generated coil models |
 | `layout/` | klayout.db scripts of the drawn blocks, and the picture writer |
-| `benches/` | ngspice decks: `pa`, `idle` and block benches |
+| `benches/` | ngspice decks: `pa`, `idle` and block benches; `logic/` holds pa_ctrl's reset test and its bench around the model |
+| `rtl/` | pa_ctrl, the mode sequencer (SystemVerilog) |
+| `model/` | the Verilog-A model of the PA |
+| `flow/` | pa_ctrl through the stock OpenROAD flow, and its timing script |
 | `pacalc/` | network and coil calculator |
 | `design/` | coil geometries |
-| `tools/` | detector calibration, crossing table |
+| `tools/` | detector calibration, crossing table, the model's fit, bench and sweeps, the datasheet writer |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` holds the corners run outside CI |
 | `tests/` | pytest tests, own cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossing table, layout pictures |
+| `doc/` | datasheet, design review, design failures, crossing table, the model's sweeps, plots and layout pictures |

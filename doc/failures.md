@@ -123,3 +123,59 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 - **Cause:** the hv threshold is lowest fast and hot, and the bench holds the gate at the fixed 0.35 V of ff_cold's
   low level plus a Cgd kick; the replica bias puts the low level at 0.30 V there.
 - **Fix:** none yet; listed in `signoff/pending` with its figure.
+
+## 18. Flow stopped in the power grid
+- **Failed:** the stock flow stopped at PDN-0185 for pa_ctrl (flow bench, ihp-sg13g2).
+- **Cause:** at CORE_UTILIZATION 20 the core was 52.9 um wide, too narrow for the stock grid's TopMetal straps.
+- **Fix:** a fixed die of 120 um and core of 80 um in `flow/config.mk`.
+
+## 19. Flow reports empty when clean
+- **Failed:** the flow bench could not parse a count from `5_route_drc.rpt` or `drt_antennas.log`.
+- **Cause:** the flow writes both reports empty when there is no violation.
+- **Fix:** the counts come from the route stage's metrics (`5_2_route.json`: DRC errors and antenna nets); both
+  reports must still exist, or the bench fails.
+
+## 20. Reset test saw every output unknown
+- **Failed:** the Icarus reset test counted every output bit as x.
+- **Cause:** Icarus left bits of an unpacked-array element undriven when they were connected to ports inside a
+  generate loop.
+- **Fix:** one flat packed vector of outputs in the testbench.
+
+## 21. An unreset output passed the bench around the model
+- **Failed:** with TM_SEL left out of the reset, the ngspice bench around the model still passed.
+- **Cause:** d_cosim hands unknown Icarus outputs to ngspice as known levels.
+- **Fix:** unknown states are judged by the Icarus reset test alone (logic_reset), which counted 39 unknown bits
+  for that slip.
+
+## 22. pa runs 1.8 times as long with pa_ctrl in the run
+- **Failed:** a pa run on the extracted core at tt took 365 s of CPU with pa_ctrl through d_cosim against about
+  200 s with PWL enables (22,175 time points against 15,874).
+- **Cause:** the deck is 80 ns instead of 69 (two synchroniser stages and a reset synchroniser put DRV_EN at
+  12.1 ns), and the 250 MHz clock's events and the bridges' 1 ps delays add time points.
+- **Fix:** none; the CI time grows accordingly (recorded in the README).
+
+## 23. Model output NaN at the operating point
+- **Failed:** the Verilog-A model gave NaN for the output power and VDET at the operating point.
+- **Cause:** sqrt(|Vout|^2) has an infinite slope at zero supply, which ngspice's source stepping passes through.
+- **Fix:** a 1 uV floor inside the square root.
+
+## 24. Network fit ran off at the slow corners
+- **Failed:** the model's network fitted the load_net AC run within 5.8% at ss_hot and 5.5% at ss_cold.
+- **Cause:** from the nominal values the descent ran to cd near 0 and l1 near 1e101 once the capacitors were 10%
+  high.
+- **Fix:** no element moves by more than a factor of 1.5 a step, and the fit starts from the capacitors at 0.9,
+  1.0 and 1.1 of nominal and keeps the best.
+
+## 25. Model against transistors: 0.57 to 0.87 dB high
+- **Failed:** the model's output power was 0.57 dB over the transistors' at tt with the duty taken where the gate
+  crosses the threshold (Idc 33.8 mA against 27.1); with the duty taken halfway up the overdrive ramp, 0.28 dB at
+  tt, 0.005 at ff_cold, but 0.69 dB at ss_cold and 0.87 dB at ss_hot (model bench, extracted core).
+- **Cause:** two losses were missing. The switch's resistance rises with the voltage across it (Ron at 0.2 V is
+  1.31 to 1.48 times Ron at 25 mV over the corners, at the gate's high level), and the switch currents reach 50 to
+  90 mA; and the channel turns off over 50 to 65 ps of gate fall at the slow corners while its current moves into
+  C, which costs I_off^2 t_off^2 / (24 C) a cycle. Both grow at the slow corners, where the overdrive is lowest
+  and the edges slowest.
+- **Fix:** Ron(V) = Ron0/(1 - V/vk) with vk from switch_rc at 50 mV and 0.2 V, taken at the switch's current in a
+  second and third pass of the Class-E solve, and the turn-off loss from drv_edge's edge and the gate levels. With
+  the parameter files of the failing runs: -0.02, +0.20, +0.28 and -0.11 dB at tt, ss_hot, ss_cold and ff_cold
+  (hand runs of the model against the same pa figures).

@@ -1,0 +1,417 @@
+# anaverra datasheet
+
+2.44 GHz Class-E power amplifier hard macro, IHP SG13G2
+
+## 1. Description
+
+anaverra is a Class-E power amplifier for the 2.4 GHz ISM band. From a 0.8 V drain rail it delivers at least
+7 dBm into 50 ohm at typical conditions and at least 5 dBm at every corner, which are the specification's
+limits, and it holds its power over 2.400 to 2.4835 GHz, the drain rail and temperature. A DC test mode lets a
+production tester measure the output power without an RF instrument.
+
+A CMOS driver on the 1.2 V rail squares the RF input and drives the gate of a single hv NMOS switch through a
+coupling capacitor. The gate's mean level comes from a diode-connected replica of the switch, so the low level
+tracks the switch threshold. The load network shapes the drain voltage and matches the switch to 50 ohm. It
+holds a shunt capacitor C1 at the drain (which includes the switch's output capacitance), a series L2-C2
+resonator and a low-pass L-network whose shunt arm is a series trap at the second harmonic. A drive activity
+detector turns the gate bias off and pulls the gate to VSS when the RF drive stops, so the switch is
+never left biased with gain.
+
+A PMOS peak follower on a tap of RFOUT gives VDET, and an equal replica at three times the follower's current
+gives VREP. The difference VDET - VREP is proportional to the output amplitude, and the followers' threshold
+drift cancels in it to first order. A transmission-gate multiplexer puts either voltage on the TEST pin. The control
+logic pa_ctrl sequences the enables of the driver, the gate bias, the detector and the multiplexer from a
+control clock.
+
+The switch, the driver's last stages and the detector are drawn. The driver's first stages, the gate bias, the
+load network and the test multiplexer are characterised from their schematics with estimated wire loads. The
+four coils are not part of the drawn core. They are lumped single-pi models with a Q of 10 at 2.44 GHz and 27 C.
+
+### 1.1 Block diagram
+
+The blocks and their signals are shown below.
+
+```
+            VDD12 (1.2 V)                                          VDRAIN (0.8 V)
+              |                                                       |  Cdec
+RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1)
+ 50 ohm  NAND(DRV_EN)  taper    |        |                            |
+                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -- Lm -+-- RFOUT --> pad, 50 ohm
+                         detector   BIAS_EN, hv pull-down          |    C1               Cm
+                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap at 2 f0)
+                                                                   VSS                    |
+               detector: PMOS peak follower + hold C -> VDET --+                         VSS
+                         replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
+
+CLK RST_N EN TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
+```
+
+### 1.2 Layout
+
+Three blocks are drawn with the kit's parametric cells. The sizes in the following table are those of the
+drawn blocks, and the pictures are written from the GDS of `make layout` by `layout/png.py`.
+
+| block | size | picture |
+|---|---|---|
+| switch | 110 x 55 um | ![switch](img/switch.png) |
+| drv_last | 230 x 175 um | ![drv_last](img/drv_last.png) |
+| detector | 79 x 77 um | ![detector](img/detector.png) |
+
+## 2. Pins and rails
+
+The macro's pins are listed in the following table. The enables between pa_ctrl and the analog core (DRV_EN,
+BIAS_EN, DET_EN, TM_ON, TM_SEL) are internal.
+
+| pin | type | domain | function |
+|---|---|---|---|
+| RFIN | input | VDD12 | RF drive, a square wave from 0 to VDD12 at the channel frequency, 50% duty |
+| RFOUT | output | VDRAIN | RF output into a 50 ohm load through the pad |
+| TEST | analog output | VDD12 | VDET or VREP as a DC voltage for a tester; floats while TEST_EN is low |
+| VDRAIN | supply | | drain rail of the switch through the feed coil, 0.72 to 0.88 V |
+| VDD12 | supply | | 1.2 V rail of the driver, gate bias, detector, test multiplexer and logic, 1.08 to 1.32 V |
+| VSS | ground | | common ground and the switch's source |
+| CLK | input | VDD12 | control clock, 50 MHz nominal, up to 250 MHz |
+| RST_N | input | VDD12 | asynchronous reset, active low; every enable goes low at once |
+| EN | input | VDD12 | enables the amplifier |
+| TEST_EN | input | VDD12 | connects the test multiplexer to TEST |
+| TEST_SEL | input | VDD12 | selects VDET (high) or VREP (low) at TEST |
+
+Logic inputs are asynchronous to CLK and pass a two-stage synchroniser in pa_ctrl.
+
+## 3. Operating conditions
+
+The macro is characterised at the four corners of the following table. The resistor, capacitor and HBT corners
+of the kit are worst case (wcs) at the slow corners and best case (bcs) at the fast one.
+
+| corner | process | VDD12, V | VDRAIN, V | temperature, C | passives |
+|---|---|---|---|---|---|
+| tt | typical | 1.20 | 0.80 | 27 | typical |
+| ss_hot | slow | 1.08 | 0.72 | 105 | wcs |
+| ss_cold | slow | 1.08 | 0.72 | -40 | wcs |
+| ff_cold | fast | 1.32 | 0.88 | -40 | bcs |
+
+The drain rail runs from 0.72 to 0.88 V, the 1.2 V rail from 1.08 to 1.32 V, the temperature from -40 to 105 C
+and the input frequency from 2.400 to 2.4835 GHz. Unless a figure says otherwise it is taken at 2.44 GHz and at
+the corner's own rails.
+
+The characterisation conditions are given in the next table.
+
+| item | condition |
+|---|---|
+| RF drive | 50 ohm pulse source, 0 to VDD12, 40 ps edges, 50% duty |
+| rails | each through 0.5 ohm and 0.5 nH |
+| RFOUT load | 150 fF pad and 50 ohm |
+| TEST load | 1 Mohm and 1 pF, the tester's input |
+| control inputs | 200 ps edges; CLK at 250 MHz in the whole-circuit bench |
+| harmonics and power | Fourier integrals over 20 whole cycles, once the gate bias has settled |
+
+## 4. Electrical characteristics
+
+<!-- generated: run -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+The figures of this datasheet come from `signoff run signoff/anaverra.toml` at commit a7f9136, at the corners tt, ss_hot, ss_cold, ff_cold. The run's verdict is SIGNOFF OPEN.
+<!-- end generated -->
+
+The following table gives each figure's least, typical and greatest value. The typical value is taken at tt at
+its own rails and 2.44 GHz, or at the single tt condition that the figure names. Figures over mismatch samples
+show no typical value. The source column names the netlists that made the figure: the extracted core is the
+switch, drv_last and the detector from their extracted netlists (capacitance only, with the core's estimated
+metal resistance) and the other blocks from their schematics. The sign-off run's own table calls such rows "on
+the schematic" because four blocks have no layout. A figure that the run did not produce is shown as missing.
+
+<!-- generated: characteristics -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+| parameter | conditions | min | typ | max | unit | limit | source | run |
+|---|---|---|---|---|---|---|---|---|
+| Output power | 2.44 GHz | 6.31 | 9.99 | 12.54 | dBm | >= 7 at tt, >= 5 | extracted core | a7f9136, `pa` |
+| Output power at the band edges | 2.400 and 2.4835 GHz | 6.05 | n/a | 12.64 | dBm | >= 5 | extracted core | a7f9136, `pa` |
+| Drain efficiency | 2.44 GHz | 34.8 | 46.8 | 57.5 | % | >= 30 at tt, >= 22, stretch >= 40 at tt | extracted core | a7f9136, `pa` |
+| Power-added efficiency, both rails' DC power | 2.44 GHz | 10.4 | 16.0 | 21.3 | % | none | extracted core | a7f9136, `pa` |
+| Total DC power of both rails | 2.44 GHz | 40.6 | 61.9 | 83.9 | mW | <= 70 at tt | extracted core | a7f9136, `pa` |
+| Peak drain voltage | 0.88 V drain rail | 1.80 | 2.02 | 2.16 | V | <= 3.3 | extracted core | a7f9136, `pa` |
+| Second harmonic at the load | 2.44 GHz | -46.9 | -46.9 | -40.3 | dBc | <= -30 | extracted core | a7f9136, `pa` |
+| Second harmonic at the band edges | 2.400 and 2.4835 GHz | -46.7 | n/a | -37.6 | dBc | <= -30 | extracted core | a7f9136, `pa` |
+| Third harmonic at the load | 2.44 GHz | -30.4 | -29.2 | -29.2 | dBc | none | extracted core | a7f9136, `pa` |
+| Fifth harmonic at the load | 2.44 GHz | -37.4 | -27.7 | -26.5 | dBc | none | extracted core | a7f9136, `pa` |
+| Detector reading error | drain rail 0.72, 0.8 and 0.88 V | 0.00 | 0.00 | 0.44 | dB | <= 1 | extracted core | a7f9136, `pa` |
+| Detector reading error, mismatch | 10 samples at tt, 0.72 and 0.88 V | 0.00 | n/a | 0.11 | dB | <= 1 at tt | extracted core | a7f9136, `pa` |
+| Detector and mux error, block alone | RFOUT peak 0.55 to 0.95 V | 0.05 | 0.14 | 0.37 | dB | <= 1 | extracted detector, schematic test_mux | a7f9136, `det_transfer` |
+| Power change between two 20-cycle windows | 2.44 GHz | 0.000 | 0.000 | 0.002 | dB | <= 0.05 | extracted core | a7f9136, `pa` |
+| Switch gate low level | 2.44 GHz | 0.29 | 0.31 | 0.40 | V | none | extracted core | a7f9136, `pa` |
+| Switch gate high level | 2.44 GHz | 1.19 | 1.20 | 1.22 | V | none | extracted core | a7f9136, `pa` |
+| Drain voltage at turn-on, gate through 0.65 V | 2.44 GHz | 0.55 | 0.86 | 0.95 | V | none | extracted core | a7f9136, `pa` |
+| Switch V(D,S) over the run | 0.88 V drain rail | 1.80 | 2.02 | 2.16 | V | <= 3 | extracted core | a7f9136, `pa` |
+| Switch V(D,G) over the run | 0.88 V drain rail | 1.45 | 1.78 | 1.93 | V | <= 3 | extracted core | a7f9136, `pa` |
+| Output after loss of drive, stopped low | EN high | -143 | -134 | -129 | dBm | <= -40 | extracted core | a7f9136, `idle` |
+| Output after loss of drive, stopped high | EN high | -134 | -133 | -120 | dBm | <= -40 | extracted core | a7f9136, `idle` |
+| Drain current after loss of drive, stopped low | EN high | 0.000 | 0.000 | 0.000 | mA | <= 1 | extracted core | a7f9136, `idle` |
+| Drain current after loss of drive, stopped high | EN high | 0.000 | 0.000 | 0.000 | mA | <= 1 | extracted core | a7f9136, `idle` |
+| Switch V(D,S) after loss of drive, stopped low | 0.88 V drain rail | 1.88 | 2.27 | 2.51 | V | <= 3 | extracted core | a7f9136, `idle` |
+| Switch V(D,S) after loss of drive, stopped high | 0.88 V drain rail | 1.78 | 2.02 | 2.55 | V | <= 3 | extracted core | a7f9136, `idle` |
+| Gate pull-down after loss of drive | gate under 0.2 V | 2.38 | 3.22 | 4.52 | ns | <= 10 | extracted drv_last, switch, schematic drv_front, gate_bias | a7f9136, `bias_check` |
+| Gate pull-down, mismatch | 10 samples at tt | 3.19 | n/a | 3.26 | ns | <= 10 at tt | extracted drv_last, switch, schematic drv_front, gate_bias | a7f9136, `bias_check` |
+| drv_last 20-80% edge | into Cc and the switch gate | 28.6 | 40.3 | 61.0 | ps | <= 65 | extracted drv_last, switch, schematic drv_front, gate_bias | a7f9136, `drv_edge` |
+| Switch off-state current | 3.0 V drain, 0.35 V gate | 0.0000 | 0.0024 | 0.0076 | mA | <= 0.1 | extracted switch | a7f9136, `switch_rc` |
+| Power ripple over the band | 2.400 to 2.4835 GHz | missing | missing | missing | dB | <= 1 | model | a7f9136, `model` |
+| Model against transistors, output power | 2.44 GHz | missing | missing | missing | dB | <= 0.5 | model | a7f9136, `model` |
+| Control logic bench failures | self-checking bench | missing | missing | missing | - | <= 0 at tt | RTL in Icarus | a7f9136, `logic` |
+| Control logic outputs unknown after reset | Icarus | missing | missing | missing | - | <= 0 at tt | RTL in Icarus | a7f9136, `logic` |
+| Control logic flow violations | routing, DRC, antenna | missing | missing | missing | - | <= 0 at tt | routed logic (OpenROAD) | a7f9136, `flow` |
+| Control logic setup slack | slow and fast, 5% derate | missing | missing | missing | ns | >= 0 at tt | routed logic (OpenROAD) | a7f9136, `flow` |
+| Control logic hold slack | slow and fast, 5% derate | missing | missing | missing | ns | >= 0 at tt | routed logic (OpenROAD) | a7f9136, `flow` |
+<!-- end generated -->
+
+The same figures at each corner are given in the next table. A cell holds the worst value at that corner over
+the conditions in the table above, and n/a where the figure is set at other corners alone.
+
+<!-- generated: corners -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+| parameter | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Output power | dBm | 9.99 | 6.31 | 8.66 | 12.54 |
+| Output power at the band edges | dBm | 9.81 | 6.05 | 8.37 | 12.41 |
+| Drain efficiency | % | 46.8 | 34.8 | 47.0 | 57.5 |
+| Power-added efficiency, both rails' DC power | % | 16.0 | 10.4 | 16.4 | 21.3 |
+| Total DC power of both rails | mW | 61.9 | 40.6 | 44.5 | 83.9 |
+| Peak drain voltage | V | 2.02 | 1.80 | 2.08 | 2.16 |
+| Second harmonic at the load | dBc | -46.9 | -40.3 | -40.4 | -41.3 |
+| Second harmonic at the band edges | dBc | -44.6 | -37.9 | -37.6 | -39.3 |
+| Third harmonic at the load | dBc | -29.2 | -29.7 | -30.2 | -30.4 |
+| Fifth harmonic at the load | dBc | -27.7 | -37.4 | -34.0 | -26.5 |
+| Detector reading error | dB | 0.01 | 0.21 | 0.24 | 0.44 |
+| Detector reading error, mismatch | dB | 0.11 | n/a | n/a | n/a |
+| Detector and mux error, block alone | dB | 0.14 | 0.25 | 0.05 | 0.37 |
+| Power change between two 20-cycle windows | dB | 0.000 | 0.002 | 0.000 | 0.000 |
+| Switch gate low level | V | 0.31 | 0.40 | 0.36 | 0.29 |
+| Switch gate high level | V | 1.20 | 1.19 | 1.22 | 1.21 |
+| Drain voltage at turn-on, gate through 0.65 V | V | 0.86 | 0.61 | 0.55 | 0.95 |
+| Switch V(D,S) over the run | V | 2.02 | 1.80 | 2.08 | 2.16 |
+| Switch V(D,G) over the run | V | 1.78 | 1.45 | 1.75 | 1.93 |
+| Output after loss of drive, stopped low | dBm | -134 | -143 | -136 | -129 |
+| Output after loss of drive, stopped high | dBm | -133 | -134 | -129 | -120 |
+| Drain current after loss of drive, stopped low | mA | 0.000 | 0.000 | 0.000 | 0.000 |
+| Drain current after loss of drive, stopped high | mA | 0.000 | 0.000 | 0.000 | 0.000 |
+| Switch V(D,S) after loss of drive, stopped low | V | 2.27 | 1.88 | 2.36 | 2.51 |
+| Switch V(D,S) after loss of drive, stopped high | V | 2.02 | 1.78 | 2.08 | 2.55 |
+| Gate pull-down after loss of drive | ns | 3.22 | 4.52 | 4.33 | 2.38 |
+| Gate pull-down, mismatch | ns | 3.26 | n/a | n/a | n/a |
+| drv_last 20-80% edge | ps | 40.3 | 61.0 | 58.9 | 28.6 |
+| Switch off-state current | mA | 0.0024 | 0.0076 | 0.0000 | 0.0012 |
+| Power ripple over the band | dB | missing | missing | missing | missing |
+| Model against transistors, output power | dB | missing | missing | missing | missing |
+| Control logic bench failures | - | missing | n/a | n/a | n/a |
+| Control logic outputs unknown after reset | - | missing | n/a | n/a | n/a |
+| Control logic flow violations | - | missing | n/a | n/a | n/a |
+| Control logic setup slack | ns | missing | n/a | n/a | n/a |
+| Control logic hold slack | ns | missing | n/a | n/a | n/a |
+<!-- end generated -->
+
+## 5. Typical curves
+
+The curves of the Verilog-A model use the parameters fitted to each corner's block simulations. The model is
+compared with the whole-circuit run on output power at 2.44 GHz in the characteristics (model against
+transistors).
+
+<!-- generated: figure-supply -->
+<!-- generated by tools/datasheet.py (make datasheet) from doc/model_sweeps.csv; do not edit -->
+
+*Figure 1 is not drawn in this draft: doc/model_sweeps.csv: cannot read the model sweeps (No such file or directory).*
+<!-- end generated -->
+
+<!-- generated: figure-band -->
+<!-- generated by tools/datasheet.py (make datasheet) from doc/model_sweeps.csv; do not edit -->
+
+*Figure 2 is not drawn in this draft: doc/model_sweeps.csv: cannot read the model sweeps (No such file or directory).*
+<!-- end generated -->
+
+<!-- generated: figure-temperature -->
+<!-- generated by tools/datasheet.py (make datasheet) from doc/model_sweeps.csv; do not edit -->
+
+*Figure 3 is not drawn in this draft: doc/model_sweeps.csv: cannot read the model sweeps (No such file or directory).*
+<!-- end generated -->
+
+Figure 4 shows the switch's drain and gate, and the output, in steady state at tt. The network is tuned for
+output power at ss_hot and a flat band rather than for exact zero-voltage switching, so the drain is not at zero
+when the gate rises (the drain voltage at turn-on is in Section 4).
+
+<!-- generated: figure-waves -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+*Figure 4 is not drawn in this draft: no pa run at tt, 0.8 V, 2.44 GHz holds pa_waves.txt.*
+<!-- end generated -->
+
+<!-- generated: figure-detector -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+*Figure 5 is not drawn in this draft: no pa run printed both pout_dbm and pdet_dbm.*
+<!-- end generated -->
+
+<!-- generated: figure-harmonics -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+![Figure 6](img/harmonics.png)
+
+*Figure 6. H2, H3 and H5 at the 50 ohm load at 2.44 GHz and each corner's rails. From the extracted core, sign-off run at commit a7f9136, pa runs; drawn by tools/datasheet.py (make datasheet).*
+<!-- end generated -->
+
+## 6. Production test at DC
+
+### 6.1 Principle
+
+With the amplifier running into its 50 ohm load, the tester reads two DC voltages at TEST: VDET, the held peak
+of the tapped output, and VREP, the replica's level. Their difference is proportional to the RFOUT amplitude.
+One constant K, calibrated once at typical, converts the difference to output power:
+
+P = ((V_VDET - V_VREP) / K)^2 / 100 W
+
+where 100 ohm is twice the 50 ohm load, so (V_VDET - V_VREP) / K is the RFOUT peak amplitude in volts. In dBm
+the reading is 10 log10(P / 1 mW). K is negative because VDET falls as the amplitude rises. Its sign does not
+matter in the formula.
+
+### 6.2 Sequence
+
+The tester follows these steps.
+
+1. Apply VDD12 and VDRAIN with RST_N low and run CLK at 50 MHz. Every enable is low: the gate is pulled to VSS,
+   the driver's output is low, the detector is off and TEST floats.
+2. Release RST_N with EN, TEST_EN and TEST_SEL low.
+3. Apply the RF drive at RFIN at the channel frequency and terminate RFOUT in 50 ohm on the load board.
+4. Raise TEST_EN, TEST_SEL and EN together. DRV_EN, DET_EN, TM_ON and TM_SEL rise at the third rising edge of
+   CLK and BIAS_EN at the fourth (Section 7.1). Wait for the gate bias and the detector to settle, then read
+   V(TEST) as V_VDET.
+5. Lower TEST_SEL. TM_SEL falls at the third rising edge. Wait for TEST to settle, then read V(TEST) as V_VREP.
+6. Lower EN and TEST_EN. The amplifier stops in the order of Section 7.1 and TEST floats again.
+7. Compute P from the two reads with the formula of Section 6.1 and the K of Section 6.3.
+
+The whole-circuit bench reads VDET 37 ns after BIAS_EN rises and VREP 7.5 ns after TM_SEL falls, with a
+250 MHz control clock. A tester should wait at least 1 us after each change. That wait must be checked against
+the settling times of the following table, which the sign-off run's benches measured.
+
+<!-- generated: timing -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+| time, ns | figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gate bias settled after BIAS_EN | `bias_check` settle_ns | 11.6 | 15.3 | 15.3 | 9.2 |
+| Detector started after DET_EN, no RF | `det_transfer` start_ns | 26.3 | 27.3 | 26.6 | 25.7 |
+| TEST settled after TM_SEL changes | `mux_check` settle_ns | missing | missing | missing | missing |
+| BIAS_EN after DRV_EN, 250 MHz control clock | `pa` bias_lag_ns | missing | missing | missing | missing |
+| DRV_EN after BIAS_EN falls, 250 MHz control clock | `pa` drv_lag_ns | missing | missing | missing | missing |
+<!-- end generated -->
+
+The tester's input must load TEST no more than the characterised 1 Mohm and 1 pF, because the detector's hold
+node and the multiplexer's transmission gates have a finite output resistance.
+
+### 6.3 Calibration
+
+K is the detector's gain from the RFOUT peak amplitude to V_VDET - V_VREP, taken from the whole-circuit run at
+tt, 0.8 V and 2.44 GHz on the extracted core. Its value is given below.
+
+<!-- generated: calibration -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+K = -0.3487 V/V, the value in the run's pa deck and in benches/det_cal.inc, made by `make det-cal` (`signoff sim signoff/anaverra.toml pa --corner tt --at vdrain=0.8 --at fin=2.44e9 --samples 0 --out build/det_cal`).
+<!-- end generated -->
+
+### 6.4 Accuracy
+
+The detector error is |10 log10(P_detector / P_simulated)|, where P_simulated is the output power of the same
+run. The specification allows 1.0 dB over the drain rail at every corner after the one-point calibration at
+typical. The error at each corner and drain rail, and the worst of the fixed-seed mismatch samples at tt, is
+given in the next table (extracted core, `pa` runs of the sign-off run).
+
+<!-- generated: detector-error -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+| corner | 0.72 V | 0.8 V | 0.88 V |
+|---|---|---|---|
+| tt | 0.01 | 0.00 | 0.01 |
+| ss_hot | 0.21 | 0.18 | 0.17 |
+| ss_cold | 0.15 | 0.20 | 0.24 |
+| ff_cold | 0.29 | 0.35 | 0.44 |
+| tt, worst of the mismatch samples | 0.11 | n/a | 0.10 |
+<!-- end generated -->
+
+### 6.5 Detector floor
+
+With no output power, V_VDET - V_VREP is not zero but a small offset, the detector floor. The following table
+gives it in millivolts and as the output power that the formula of Section 6.1 turns it into. A reading that
+converts to less than the floor's power is treated as no output, and not as a low output power.
+
+<!-- generated: floor -->
+<!-- generated by tools/datasheet.py (make datasheet) from the sign-off run at commit a7f9136; do not edit -->
+
+| corner | floor, mV | floor, dBm | from |
+|---|---|---|---|
+| tt | missing | missing | no row or run log gives floor_mv or floor_dbm |
+| ss_hot | missing | missing | no row or run log gives floor_mv or floor_dbm |
+| ss_cold | missing | missing | no row or run log gives floor_mv or floor_dbm |
+| ff_cold | missing | missing | no row or run log gives floor_mv or floor_dbm |
+<!-- end generated -->
+
+## 7. Enable sequence and device stress
+
+### 7.1 Enable sequence
+
+pa_ctrl registers every enable. The inputs EN, TEST_EN and TEST_SEL pass a two-stage synchroniser, so an enable
+changes at a fixed rising edge of CLK after its input, as the following table gives. The times are the
+latest at the nominal 50 MHz and at the highest control clock, 250 MHz; the earliest is one period less.
+
+| input change | output | rising edge of CLK | 50 MHz, ns | 250 MHz, ns |
+|---|---|---|---|---|
+| EN rises (or RST_N rises with EN high) | DRV_EN and DET_EN rise | 3rd | 60 | 12 |
+| EN rises (or RST_N rises with EN high) | BIAS_EN rises | 4th | 80 | 16 |
+| EN falls | BIAS_EN falls | 3rd | 60 | 12 |
+| EN falls | DRV_EN and DET_EN fall | 4th | 80 | 16 |
+| TEST_EN changes | TM_ON follows | 3rd | 60 | 12 |
+| TEST_SEL changes | TM_SEL follows | 3rd | 60 | 12 |
+| RST_N falls | every enable falls | none (asynchronous) | | |
+
+BIAS_EN is never high while DRV_EN is low, so the gate is biased only while the driver runs. If the RF drive
+stops while EN is high, the drive activity detector turns the bias off and pulls the gate under 0.2 V. The time
+that takes, the output and the drain current that remain are in the characteristics (loss of drive).
+
+### 7.2 Switch stress
+
+The switch is an sg13_hv_nmos of 0.45 um gate length. Its model card sets VDS_MAX, VGD_MAX and VGS_MAX to
+3.0 V, and the SG13G2 Process Specification (Section 2.4, HV-NMOS) states its 3.3 V rating for gate lengths of
+0.6 um and more. The 3.0 V figure is therefore taken as the switch's rating. The sign-off run holds V(D,S) and
+V(D,G) of the switch to it over the whole run, enable and disable included, at the 0.88 V drain rail, and after
+a loss of drive (Section 4). The specification's own limit on the peak drain voltage, 3.3 V, is looser.
+
+The same model card sets VDB_MAX = 1.6 V for the drain-to-bulk junction. This is not taken as binding. The
+switch's bulk is at VSS, so V(D,B) equals V(D,S), and the Class-E relations put the ideal drain peak at 3.56
+times the drain rail. The card's figure contradicts the process specification, whose breakdown voltage of the
+hv n+ to p-well junction (BVNPWhv) is 12 V and whose drain-source breakdown of the 0.45 um device is above 5 V
+(Section 2.4).
+
+The sg13_lv devices are rated 1.6 V on their model card, so none of them connects to the switch's drain. The
+driver's last stage reaches the gate only through the coupling capacitor, the gate's pull-downs are hv devices,
+and the detector's follower sees RFOUT through its tap capacitor.
+
+## 8. Not characterised
+
+The following are not characterised, and no figure in this datasheet covers them.
+
+- Load mismatch. Every figure is into 50 ohm with the 150 fF pad. Output power, efficiency and switch stress into
+  a mismatched antenna are not simulated.
+- ESD. The macro carries no ESD protection of its own and none was simulated. RFIN, RFOUT and TEST rely on the
+  chip's pad ring.
+- Ageing. Hot-carrier and bias-temperature degradation of the switch and the driver are not simulated, and the
+  3.0 V rating is a model-card figure without a lifetime statement.
+- Noise and spurious output beyond the fifth harmonic. ngspice has no periodic noise analysis, and no spectrum
+  beyond H5 was taken.
+- Drawn coils. The coils are lumped models with a stated Q. Their layout, coupling and the metal resistance of
+  the drawn core are estimates.
+- Silicon. Every figure is from simulation.
+
+## 9. Sources of the figures
+
+Every figure in Sections 4 to 6 is generated by `make datasheet` (`tools/datasheet.py`) from a sign-off run
+folder (`RUN`, build/signoff/anaverra by default), from the model's sweep table of `make sweeps` and from the
+detector calibration of `make det-cal`. Each generated block names its run and commit, and each curve's
+caption says whether it comes from the model, the schematic or the extracted core. The corner crossings run
+outside CI are recorded in the corner-crossings table (`make crossings`) and are not repeated here.
