@@ -627,14 +627,17 @@ def floor_block(values, runs, commit):
         return MISSING if number is None else f"{number:.{digits}f}"
 
     rows = []
-    for value in values:
-        if "floor" in value.row and value.where.sample is None and value.unit in ("mV", "dBm"):
-            pair = (value.value, None) if value.unit == "mV" else (None, value.value)
-            rows.append([value.where.corner, cell(pair[0], 1), cell(pair[1], 1), f"row {value.row}"])
     for run in runs:
         if {"floor_mv", "floor_dbm"} & set(run.figures) and run.where.sample is None:
             rows.append([run.where.corner, cell(run.figures.get("floor_mv"), 1), cell(run.figures.get("floor_dbm"), 1),
                          f"`{run.bench}` run {run.folder.name}"])
+    # a row's figure stands in only where no run log gave the corner's floor
+    logged = {row[0] for row in rows}
+    for value in values:
+        if ("floor" in value.row and value.where.sample is None and value.unit in ("mV", "dBm")
+                and value.where.corner not in logged):
+            pair = (value.value, None) if value.unit == "mV" else (None, value.value)
+            rows.append([value.where.corner, cell(pair[0], 1), cell(pair[1], 1), f"row {value.row}"])
     if not rows:
         rows = [[corner, MISSING, MISSING, "no row or run log gives floor_mv or floor_dbm"] for corner in CORNERS]
     rows.sort(key=lambda row: (CORNERS.index(row[0]) if row[0] in CORNERS else len(CORNERS), row[3]))
@@ -714,7 +717,7 @@ def pyplot():
 
 
 def heading(title, source):
-    return textwrap.fill(title, 90) + "\n" + textwrap.fill(source, 90)
+    return textwrap.fill(title, 80) + "\n" + textwrap.fill(source, 80)
 
 
 def save(plt, figure, path, title, source):
