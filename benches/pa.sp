@@ -154,6 +154,7 @@ set i_to = "$&i_to"
 let wave_vds = vds
 let wave_gate = v(xpa.gate)
 let wave_out = v(rfout)
+set transient = "$curplot"
 linearize wave_vds wave_gate wave_out
 set linear = "$curplot"
 let wt = time[$i_from,$i_to]
@@ -167,7 +168,7 @@ let gate_v = {$linear}.wg
 let rfout_v = {$linear}.wo
 setscale time_s
 wrdata pa_waves.txt drain_v gate_v rfout_v
-setplot tran1
+setplot $transient
 
 print pout_dbm de_pct vpeak_v h2_dbc pdc_mw det_err_db
 print settle_db vds_max_v vgd_max_v vgate_lo_v vgate_hi_v zvs_v pae_pct
