@@ -3,9 +3,10 @@
 * ---------------------------------------------------------------------------
 .subckt switch D G S
 * 32 unit cells of 10 fingers x 9 um, L 0.45 um (the hv device's shortest): W 2880 um.
-* W: Ron 1.5 ohm with a 1.25 V gate at tt (switch_rc), the switch's share of the
-* efficiency chain at RL 15 ohm; Coss 1.17 pF at 0.8 V, 1.46 pF as drawn (wiring,
-* extracted), and it must stay under C1 (see the README).
+* W: Ron 1.5 ohm with a 1.25 V gate at tt (switch_rc), under an eighth of the network's
+* RL 12.5 ohm, for 6 dBm at ss_hot where Ron is 2.3 ohm. Its Coss (1.17 pF at 0.8 V,
+* 1.46 pF as drawn with its wiring, extracted) is most of C1, so W is bounded by the
+* shunt capacitance that the network at RL 12.5 ohm takes.
 * 9 um fingers: the cell is 8.6 x 9 um, so 32 cells tile as 4 rows of 8 under the drain
 * and source straps on the thick metals (layout/switch.py, UNIT_W_UM).
 * 32 instances, not one: the model gives each instance a fixed gate resistance of about

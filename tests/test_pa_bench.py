@@ -36,9 +36,20 @@ def simulate(tmp_path, deck, stub):
     return figures, text
 
 
+def pa_ctrl_image():
+    """Build pa_ctrl's Icarus image for d_cosim (make rtl); fail saying so where it can't be built."""
+    image = ROOT / "build" / "rtl" / "pa_ctrl.vvp"
+    done = subprocess.run(["make", "-s", "rtl"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and image.is_file(), \
+        f"pa_ctrl's image {image} could not be built by make rtl:\n{done.stdout}{done.stderr}"
+    return image
+
+
 def run(tmp_path, include_cal=True, bench="pa", deck_params=None, **params):
     """A committed whole-circuit deck, with pa_core replaced by the stub and the parameters of both set."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if "build/rtl/pa_ctrl.vvp" in deck:
+        pa_ctrl_image()
     assert ".include ../circuit/pa_core.spice" in deck
     deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice").replace("$ROOT", str(ROOT))
     deck = with_params(deck, deck_params or {})
