@@ -7,13 +7,13 @@ CORNER  ?= tt
 
 SHELL   := /bin/bash
 
-.PHONY: all sim coils coils-check det-cal layout rtl model sweeps datasheet crossings test pytest signoff pending clean
+.PHONY: all sim coils coils-check det-cal layout extract rtl model sweeps datasheet crossings test pytest signoff pending clean
 
 all: coils-check
 
 # main job: the whole PA once at one corner (typical by default), one drain rail, 2.44 GHz
 VDRAIN  ?= 0.8
-sim: coils-check layout rtl model
+sim: coils-check layout extract rtl model
 	signoff sim signoff/anaverra.toml pa --corner $(CORNER) --samples 0 --at vdrain=$(VDRAIN) --at fin=2.44e9
 
 # coil models from the calculator
@@ -39,6 +39,14 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
 
+# extracted netlists: Magic's one instance a finger (signoff extract), regrouped into
+# the drawn PCell instances, since the hv model gives every instance its own gate resistance
+extract: $(LAYOUTS:%=build/regrouped/%.spice)
+
+build/regrouped/%.spice: build/gds/%.gds circuit/%.spice tools/regroup.py
+	signoff extract signoff/extract/drawn.toml $*
+	$(PYTHON) tools/regroup.py build/extracted/$*.spice circuit/$*.spice $@
+
 # control logic: Icarus image for d_cosim and the logic benches
 rtl: build/rtl/pa_ctrl.vvp
 
@@ -56,7 +64,7 @@ build/model/anaverra_pa.osdi: model/anaverra_pa.va
 # the model's band, supply and temperature sweeps at each corner: doc/model_sweeps.csv;
 # MODEL_RUN= reuses the model bench's fits of a sign-off run instead of running it again
 MODEL_RUN ?=
-sweeps: coils-check layout rtl model
+sweeps: coils-check layout extract rtl model
 	$(PYTHON) tools/model_sweeps.py --out doc/model_sweeps.csv $(if $(MODEL_RUN),--run $(MODEL_RUN))
 
 # datasheet plots and tables, from a sign-off run and the model's sweeps; the run's
@@ -73,7 +81,7 @@ datasheet:
 CROSSINGS := x_ss_cold_hi:0.88 x_ff_hot:0.72 x_ss_res_bcs:0.72 x_ss_cap_bcs:0.72 x_ff_cap_wcs:0.88 x_sf:0.72 x_fs:0.72
 CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check
 CROSS := signoff sim signoff/crossings/anaverra-crossings.toml
-crossings: coils-check layout rtl model
+crossings: coils-check layout extract rtl model
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@git describe --always --dirty > build/crossings/COMMIT && mkdir -p build/crossings/straps build/crossings/schematic
 	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I ENTRY bash -c '\
@@ -95,11 +103,11 @@ crossings: coils-check layout rtl model
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 # detector calibration constant K, from the typical run at 0.8 V
-det-cal: coils-check layout rtl model
+det-cal: coils-check layout extract rtl model
 	$(PYTHON) tools/det_cal.py
 
 # tests: build from source, unit tests, then every sign-off configuration
-test: coils-check layout rtl model pytest signoff
+test: coils-check layout extract rtl model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# test_regroup.py  extracted fingers regrouped into drawn instances
+# ---------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+import regroup  # noqa: E402
+
+TOOL = ROOT / "tools" / "regroup.py"
+CASES = ROOT / "tests" / "cases"
+FLAT = CASES / "regroup_flat.spice"
+SCHEMATIC = CASES / "regroup_schematic.spice"
+
+
+def instances(text):
+    """Regrouped MOS lines by name: nets and parameters."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13_"):
+            params = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (words[1:5], {name: float(value) for name, value in params.items()})
+    return found
+
+
+def test_areas_summed_with_reversed_fingers_swapped():
+    found = instances(regroup.regroup(FLAT, SCHEMATIC))
+    assert sorted(found) == ["XA", "XB"]
+    nets, first = found["XA"]
+    assert nets == ["D", "G", "S", "S"]
+    # fingers 0-9, of which 3 and 8 are drawn reversed: their drain area counts to the source
+    assert first["ng"] == 10 and first["w"] == pytest.approx(90e-6)
+    assert first["ad"] == pytest.approx(16.02e-12, rel=1e-6)
+    assert first["as"] == pytest.approx(29.48e-12, rel=1e-6)
+    assert first["pd"] == pytest.approx(85.04e-6, rel=1e-6)
+    assert first["ps"] == pytest.approx(173.44e-6, rel=1e-6)
+    # fingers 10-19, of which 14 is reversed
+    _, second = found["XB"]
+    assert second["ad"] == pytest.approx(17.70e-12, rel=1e-6)
+    assert second["as"] == pytest.approx(30.04e-12, rel=1e-6)
+    assert second["pd"] == pytest.approx(89.42e-6, rel=1e-6)
+    assert second["ps"] == pytest.approx(180.12e-6, rel=1e-6)
+
+
+def test_capacitors_kept():
+    text = regroup.regroup(FLAT, SCHEMATIC)
+    for line in ("C0 D G 0.17p", "C1 D S 0.26p", "C2 G S 0.40p"):
+        assert line in text
+    assert re.search(r"(?m)^\.subckt pair D G S$", text) and re.search(r"(?m)^\.ends pair$", text)
+
+
+def coss(tmp_path, netlist, name):
+    """Output capacitance at 0.8 V, 2.44 GHz, of a netlist of the pair, gate and source grounded."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    assert (pdk / "models" / "cornerMOShv.lib").is_file(), f"the kit's models are not under {pdk}"
+    work = tmp_path / name
+    work.mkdir()
+    (work / ".spiceinit").write_text(f"osdi '{pdk}/osdi/psp103.osdi'\n")
+    (work / "pair.spice").write_text(netlist)
+    (work / "coss.sp").write_text(f"""* coss of the pair
+.lib '{pdk}/models/cornerMOShv.lib' mos_tt
+.include pair.spice
+X1 d 0 0 pair
+Vd d 0 dc 0.8 ac 1
+.control
+set num_threads=1
+ac lin 1 2.44e9 2.44e9
+let coss_pf = -imag(i(vd))/(2*pi*2.44e9)*1e12
+print coss_pf
+.endc
+.end
+""")
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    done = subprocess.run([ngspice, "-b", "coss.sp"], cwd=work, capture_output=True, text=True, timeout=300,
+                          env={"PATH": os.environ["PATH"], "HOME": str(work), "SPICE_USERINIT_DIR": str(work)})
+    match = re.search(r"(?m)^coss_pf = (\S+)$", done.stdout)
+    assert match, f"no coss_pf from ngspice:\n{done.stdout}{done.stderr}"
+    return float(match[1])
+
+
+def test_coss_of_regrouped_cell_within_two_percent(tmp_path):
+    flat = coss(tmp_path, FLAT.read_text(), "flat")
+    regrouped = coss(tmp_path, regroup.regroup(FLAT, SCHEMATIC), "regrouped")
+    # two 90 um hv cells with 0.26 pF of drain wiring: about 0.3 pF
+    assert 0.15 < flat < 0.6
+    assert regrouped == pytest.approx(flat, rel=0.02)
+
+
+def run_tool(tmp_path, flat, schematic=SCHEMATIC):
+    out = tmp_path / "out" / "pair.spice"
+    done = subprocess.run([sys.executable, str(TOOL), str(flat), str(schematic), str(out)],
+                          capture_output=True, text=True, timeout=60)
+    return done, out
+
+
+def test_tool_writes_the_netlist(tmp_path):
+    done, out = run_tool(tmp_path, FLAT)
+    assert done.returncode == 0, done.stderr
+    assert sorted(instances(out.read_text())) == ["XA", "XB"]
+
+
+def test_missing_netlist_fails(tmp_path):
+    done, out = run_tool(tmp_path, tmp_path / "absent.spice")
+    assert done.returncode != 0 and "cannot be read" in done.stderr
+    assert not out.exists()
+
+
+def test_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(FLAT.read_text().replace("ad=1.75p", "ad=1.7.5p"))
+    done, out = run_tool(tmp_path, garbled)
+    assert done.returncode != 0 and "not a number" in done.stderr
+    assert not out.exists()
+
+
+def test_truncated_netlist_fails(tmp_path):
+    truncated = tmp_path / "truncated.spice"
+    truncated.write_text(FLAT.read_text().replace(".ends pair", ""))
+    done, out = run_tool(tmp_path, truncated)
+    assert done.returncode != 0 and ".subckt" in done.stderr
+    assert not out.exists()
+
+
+def test_fingers_short_of_the_schematic_fail(tmp_path):
+    short = tmp_path / "short.spice"
+    short.write_text(re.sub(r"(?m)^X19 .*\n", "", FLAT.read_text()))
+    done, out = run_tool(tmp_path, short)
+    assert done.returncode != 0 and "XB takes 10 fingers" in done.stderr
+    assert not out.exists()
+
+
+def test_fingers_left_over_fail(tmp_path):
+    extra = tmp_path / "extra.spice"
+    extra.write_text(FLAT.read_text().replace(
+        "C0 D G", "X20 D G S S sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=9u l=0.45u pre_layout=0\nC0 D G"))
+    done, out = run_tool(tmp_path, extra)
+    assert done.returncode != 0 and "1 extracted fingers fit no schematic instance" in done.stderr
+    assert not out.exists()
+
+
+def test_finger_of_another_width_fails(tmp_path):
+    wide = tmp_path / "wide.spice"
+    wide.write_text(re.sub(r"(?m)^(X5 .*)w=9u", r"\1w=10u", FLAT.read_text()))
+    done, out = run_tool(tmp_path, wide)
+    assert done.returncode != 0
+    assert not out.exists()

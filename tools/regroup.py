@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# regroup.py  extracted MOS fingers back into drawn PCell instances
+# -----------------------------------------------------------------------------
+"""Regroup Magic's one-instance-a-finger netlist into the schematic's multi-finger instances.
+
+Each schematic MOS instance takes as many extracted fingers as its ng, from the fingers with
+the same model, length, finger width, gate, bulk and drain/source nets. A finger drawn the other
+way round (its drain on the schematic's source net) gives its drain area and perimeter to the
+instance's source. Every other line of the extracted netlist (capacitors, resistors, MIMs, shorted
+dummies) is kept as it is.
+
+Usage: regroup.py EXTRACTED SCHEMATIC OUT
+"""
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+AREAS = ("ad", "as", "pd", "ps")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+
+class RegroupError(Exception):
+    pass
+
+
+def value(text, where):
+    """A SPICE number with an optional scale letter (f p n u m)."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise RegroupError(f"{where}: '{text}' is not a number")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def spice(number):
+    return f"{number:.6g}"
+
+
+def logical_lines(path):
+    """The netlist's lines with '+' continuations joined, comments and blanks dropped."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RegroupError(f"{path}: cannot be read ({error.strerror})") from None
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RegroupError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def subcircuit(path):
+    """Name, ports and body lines of the one subcircuit in a netlist."""
+    lines = logical_lines(path)
+    heads = [i for i, (_, line) in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [i for i, (_, line) in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise RegroupError(f"{path}: expected exactly one .subckt ... .ends block")
+    words = lines[heads[0]][1].split()
+    if len(words) < 2:
+        raise RegroupError(f"{path}:{lines[heads[0]][0]}: .subckt line without a name")
+    return words[1], words[2:], lines[heads[0] + 1:ends[0]]
+
+
+def mos(number, line, path):
+    """A MOS instance line as a dict, or None for any other line."""
+    words = line.split()
+    if not words[0].lower().startswith("x") or len(words) < 6 or words[5] not in MOS_MODELS:
+        return None
+    where = f"{path}:{number}"
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise RegroupError(f"{where}: '{word}' is not a name=value parameter")
+        name, text = word.split("=", 1)
+        params[name.lower()] = text
+    for name in ("w", "l"):
+        if name not in params:
+            raise RegroupError(f"{where}: MOS instance without {name}")
+    device = {"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
+              "model": words[5], "w": value(params["w"], where), "l": value(params["l"], where),
+              "ng": int(value(params.get("ng", "1"), where)), "where": where}
+    if device["ng"] < 1 or device["w"] <= 0 or device["l"] <= 0:
+        raise RegroupError(f"{where}: w, l and ng must be positive")
+    for name in AREAS:
+        device[name] = value(params.get(name, "0"), where)
+    return device
+
+
+def key(device, finger_width):
+    """What a finger must share with its instance: model, l, finger width, gate, bulk, d/s nets."""
+    return (device["model"], round(device["l"] * 1e9, 1), round(finger_width * 1e9, 1),
+            device["g"], device["b"], frozenset((device["d"], device["s"])))
+
+
+def regroup(extracted_path, schematic_path):
+    """The regrouped netlist's text."""
+    name, ports, body = subcircuit(extracted_path)
+    schematic_name, schematic_ports, schematic_body = subcircuit(schematic_path)
+    if name != schematic_name:
+        raise RegroupError(f"{extracted_path} holds {name}, {schematic_path} holds {schematic_name}")
+
+    instances = [device for number, line in schematic_body
+                 if (device := mos(number, line, schematic_path)) is not None]
+    fingers, kept = {}, []
+    for number, line in body:
+        device = mos(number, line, extracted_path)
+        if device is None:
+            if not re.match(r"^[xXcCrR]\S*\s", line):
+                raise RegroupError(f"{extracted_path}:{number}: unexpected line '{line}'")
+            kept.append(line)
+        elif device["ng"] != 1:
+            raise RegroupError(f"{device['where']}: an extracted finger has ng={device['ng']}")
+        elif device["d"] == device["s"]:
+            kept.append(line)            # shorted dummy: kept for its junctions
+        else:
+            fingers.setdefault(key(device, device["w"]), []).append(device)
+
+    regrouped = []
+    for instance in instances:
+        pool = fingers.get(key(instance, instance["w"] / instance["ng"]), [])
+        if len(pool) < instance["ng"]:
+            raise RegroupError(f"{instance['where']}: {instance['name']} takes {instance['ng']} fingers, "
+                               f"the extracted netlist has {len(pool)} left that fit it")
+        taken, pool[:] = pool[:instance["ng"]], pool[instance["ng"]:]
+        sums = dict.fromkeys(AREAS, 0.0)
+        for finger in taken:
+            reversed_ = finger["d"] == instance["s"]
+            sums["ad"] += finger["as" if reversed_ else "ad"]
+            sums["as"] += finger["ad" if reversed_ else "as"]
+            sums["pd"] += finger["ps" if reversed_ else "pd"]
+            sums["ps"] += finger["pd" if reversed_ else "ps"]
+        areas = " ".join(f"{name}={spice(sums[name])}" for name in AREAS)
+        regrouped.append(f"{instance['name']} {instance['d']} {instance['g']} {instance['s']} {instance['b']} "
+                         f"{instance['model']} w={spice(instance['w'])} l={spice(instance['l'])} "
+                         f"ng={instance['ng']} {areas} pre_layout=0")
+
+    left = [finger for pool in fingers.values() for finger in pool]
+    if left:
+        raise RegroupError(f"{len(left)} extracted fingers fit no schematic instance, the first at "
+                           f"{left[0]['where']}")
+    if not instances:
+        raise RegroupError(f"{schematic_path}: no MOS instance to regroup into")
+
+    return "\n".join([f"* {name}, extracted by Magic and regrouped into drawn instances (tools/regroup.py)",
+                      f".subckt {name} {' '.join(ports)}", *regrouped, *kept, f".ends {name}", ""])
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    extracted, schematic, out = argv[1:]
+    try:
+        text = regroup(extracted, schematic)
+    except RegroupError as error:
+        print(f"regroup: {error}", file=sys.stderr)
+        return 1
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=out.parent, prefix=f".{out.name}.")
+    with os.fdopen(handle, "w") as file:
+        file.write(text)
+    os.replace(temporary, out)
+    print(f"regroup: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -179,3 +179,18 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   second and third pass of the Class-E solve, and the turn-off loss from drv_edge's edge and the gate levels. With
   the parameter files of the failing runs: -0.02, +0.20, +0.28 and -0.11 dB at tt, ss_hot, ss_cold and ff_cold
   (hand runs of the model against the same pa figures).
+
+## 26. Extraction one instance a finger
+- **Failed:** the extracted switch carried a tenth of its drawn gate resistance and turned on early (by hand, tt,
+  50 ps gate ramp from 2 ohm into 12.5 ohm at 0.8 V, gate 50% to drain 50%: 38.0 ps flat extracted against 40.5 ps
+  for the 32 schematic cells), and a pa run at tt took 300 s of CPU with 738 finger instances of the switch and
+  drv_last.
+- **Cause:** Magic writes one sg13_hv_nmos or sg13_lv instance a finger, and the hv model adds its fixed 35 ohm gate
+  resistance to each instance.
+- **Fix:** tools/regroup.py puts Magic's fingers back into the drawn PCell instances (count, w and ng of the
+  schematic), sums their ad, as, pd and ps (swapped for fingers drawn the other way) and keeps every capacitor;
+  `extracted` points at its netlists. The same deck gives 41.7 ps regrouped. switch_rc's Coss at tt is 1.4527 pF
+  regrouped against 1.4567 pF flat (-0.3%), Ron equal; pa at tt on the regrouped core gives 10.06 dBm (+0.06 dB),
+  DE 46.8% (equal), the 1.2 V rail 36.9 mW against 39.2 mW flat, in 100 s of CPU on a loaded machine.
+  `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so Magic's netlists are
+  written from `signoff/extract/drawn.toml`, which names no `extracted` key.
