@@ -191,6 +191,7 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   schematic), sums their ad, as, pd and ps (swapped for fingers drawn the other way) and keeps every capacitor;
   `extracted` points at its netlists. The same deck gives 41.7 ps regrouped. switch_rc's Coss at tt is 1.4527 pF
   regrouped against 1.4567 pF flat (-0.3%), Ron equal; pa at tt on the regrouped core gives 10.06 dBm (+0.06 dB),
-  DE 46.8% (equal), the 1.2 V rail 36.9 mW against 39.2 mW flat, in 100 s of CPU on a loaded machine.
+  DE 46.8% (equal), the 1.2 V rail 36.9 mW against 40.6 mW flat, in 100 s of CPU against 453 s flat (both on a
+  loaded machine).
   `signoff extract` refuses a configuration whose `extracted` file does not exist yet, so Magic's netlists are
   written from `signoff/extract/drawn.toml`, which names no `extracted` key.
