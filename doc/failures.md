@@ -122,7 +122,18 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   on commit 4fef56a; the locked corners give 0.008 mA at most.
 - **Cause:** the hv threshold is lowest fast and hot, and the bench holds the gate at the fixed 0.35 V of ff_cold's
   low level plus a Cgd kick; the replica bias puts the low level at 0.30 V there.
-- **Fix:** none yet; listed in `signoff/pending` with its figure.
+- **Attempt 1:** the switch's L from 0.45 to 0.50 um, W kept (schematic runs, `signoff sim ... switch_rc --corner
+  x_ff_hot --schematic` on the crossing configuration and `pa --corner ss_hot --schematic` at 0.72 V): ioff 0.082 mA at
+  x_ff_hot, but Ron 2.66 ohm against 2.31 ohm at ss_hot and 5.80 dBm against 6.32 dBm there, under the 6.0 dBm that
+  the ss_hot margin keeps.
+- **Attempt 2:** L 0.48 um, W kept: ioff 0.104 mA at x_ff_hot (still over 0.1), Ron 2.52 ohm at ss_hot.
+- **Attempt 3:** L 0.50 um with 36 cells (W 3240 um) to win the Ron back: ioff 0.093 mA at x_ff_hot, Ron 2.36 ohm and
+  6.12 dBm at ss_hot (schematic), but Coss 1.33 pF against 1.18 pF on the schematic, which moves the drain further
+  from zero-voltage switching (zvs_v 0.66 V against 0.52 V at ss_hot), 1.6 mW more on the 1.2 V rail at ss_hot, and a
+  switch redrawn as 4 x 9 cells with a new gate tree.
+- **Fix:** none taken. The only lever inside the switch is its length, and every length that meets 0.1 mA costs the
+  ss_hot power margin or the drain capacitance that the nominal point needs; the row stays in `signoff/pending` with
+  the figures above.
 
 ## 18. Flow stopped in the power grid
 - **Failed:** the stock flow stopped at PDN-0185 for pa_ctrl (flow bench, ihp-sg13g2).
