@@ -178,8 +178,14 @@ every whole-circuit row; the metal resistance that extraction leaves out is esti
 | drv_last | 230 x 175 um | multi-finger output stage, drains on Metal2/Metal3, six 75 um decoupling cmim beside it, output on 12.8 um Metal3 | `doc/img/drv_last.png` |
 | detector | 79 x 77 um | follower and replica halves in A B B A with dummies, each half in its own n-well; 13 mirror units interdigitated around the diode; hold and tap capacitors side by side | `doc/img/detector.png` |
 
-The extraction splits the switch into its 320 fingers, each with the model's fixed gate resistance; the
-schematic's 32 cells turn on about 10 ps later than the extracted netlist (`signoff/pending`, switch_extracted_gate).
+Magic extracts one instance a finger, and the hv model gives each instance its fixed gate resistance, so the flat
+netlist has a tenth of the drawn switch's gate resistance and ten times its devices. `make extract` writes Magic's
+netlists (`signoff extract`) and regroups the fingers into the drawn PCell instances with `tools/regroup.py`: the
+count, w and ng of the schematic, the fingers' junction areas and perimeters summed (swapped where a finger is drawn
+the other way), and every extracted capacitor kept. Every configuration simulates these netlists (`extracted` in
+`[[cell]]`). The switch's Coss at tt is 1.453 pF regrouped against 1.457 pF flat (`switch_rc`), and a by-hand turn-on
+deck (tt, 50 ps gate ramp, 12.5 ohm to 0.8 V) gives 41.7 ps from gate to drain regrouped, 38.0 ps flat and 40.5 ps on
+the schematic.
 
 ## 5. Use
 
@@ -190,7 +196,7 @@ Two commands serve the project.
 | `make sim` | the main job: the whole PA once at typical, one drain rail, 2.44 GHz (`signoff sim signoff/anaverra.toml pa --corner tt --samples 0 --at vdrain=0.8 --at fin=2.44e9`), printing its figures |
 | `make test` | the tests: checks the generated coils against the calculator, draws the blocks, runs pytest, then `signoff run` on each configuration in `signoff/` |
 
-`make coils` writes the coil models from `design/coils.toml`; `make det-cal` remakes K; `make crossings` runs the
+`make coils` writes the coil models from `design/coils.toml`; `make extract` writes the drawn blocks' regrouped netlists; `make det-cal` remakes K; `make crossings` runs the
 corner crossings outside CI and writes `doc/crossings.md`; `make rtl` compiles pa_ctrl for Icarus and `make model`
 compiles the Verilog-A model with OpenVAF (both are built by `make sim` and `make test`); `make sweeps` writes the
 model's band, supply and temperature sweeps to `doc/model_sweeps.csv`; `make datasheet RUN=<sign-off run folder>`
