@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # -----------------------------------------------------------------------------
-# run.sh  pa_ctrl through ORFS, then violations and derated slack
+# run.sh  pa_ctrl through ORFS: violations, derated slack, power
 # -----------------------------------------------------------------------------
 set -euo pipefail
 root=$(pwd)
@@ -46,3 +46,15 @@ done
 min() { printf '%s\n' "$@" | sort -g | head -1; }
 echo "setup_slack_ns = $(min "${setup[@]}")"
 echo "hold_slack_ns = $(min "${hold[@]}")"
+
+# the logic's power at the typical library: clocked at 50 MHz (the nominal
+# control clock) and stopped (standby), inputs still; d_cosim draws nothing
+typical=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+for mode in power:20 standby:0; do
+  log=$work/power_${mode%%:*}.log
+  LIB=$typical NETLIST=$results/6_final.v SPEF=$results/6_final.spef PERIOD=${mode##*:} \
+    sta -no_init -no_splash -exit "$root/flow/power.tcl" > "$log" 2>&1 || { tail "$log"; exit 1; }
+  p=$(sed -nE 's/^power_w ([0-9.eE+-]+)$/\1/p' "$log")
+  [[ -n $p ]] || { echo "flow: power unreadable in $log" >&2; exit 1; }
+  echo "logic_${mode%%:*}_uw = $(python3 -c "print(f'{$p*1e6:.4g}')")"
+done
