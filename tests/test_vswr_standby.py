@@ -1,0 +1,134 @@
+# ---------------------------------------------------------------------------
+# test_vswr_standby.py  vswr and standby measurements on stand-ins
+# ---------------------------------------------------------------------------
+import re
+
+import pytest
+
+from conftest import ROOT
+from test_pa_bench import STUB, simulate, with_params
+
+VSWR_STUB = ROOT / "tests" / "cases" / "pa_core_vswr_stub.spice"
+PHASES = [45 * k for k in range(8)]
+
+
+def folder(path):
+    path.mkdir()
+    return path
+
+
+def deck_text(bench, edit=None):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert ".include ../circuit/pa_core.spice" in deck
+    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    return edit(deck) if edit else deck
+
+
+def run_vswr(tmp_path, edit=None, stub=None, **params):
+    """The vswr deck on the segment stub, with the stub's parameters set."""
+    text = VSWR_STUB.read_text() if stub is None else stub
+    return simulate(tmp_path, deck_text("vswr", edit), with_params(text, params))
+
+
+def test_vswr_known_answer(tmp_path):
+    figures, _ = run_vswr(tmp_path)
+    for k, phase in enumerate(PHASES):
+        assert figures[f"vds_ph{phase}_v"] == pytest.approx(2.0 + 0.1 * k, abs=0.002)
+        # the stub draws its current behind the bench's bond wire; the source sees it all
+        assert figures[f"idrain_ph{phase}_ma"] == pytest.approx(10 + k, abs=0.01)
+    # the segment-3 spike comes before the measured cycles: it sets the run's peak alone
+    assert figures["vds_ph135_v"] == pytest.approx(2.3, abs=0.002)
+    assert figures["vds_max_v"] == pytest.approx(2.9, abs=0.002)
+    # drain 0.05 V over VSS plus 2.9 V, gate at 0.3 V
+    assert figures["vgd_max_v"] == pytest.approx(2.95 - 0.3, abs=0.002)
+    assert figures["worst_phase_deg"] == 315
+    assert figures["idrain_worst_ma"] == pytest.approx(17, abs=0.01)
+    # the bench's own load reflects 0.5 at each segment's phase
+    assert figures["load_err"] < 0.005
+
+
+@pytest.mark.parametrize("peaks, worst", [((2.7, 2.6, 2.5, 2.4, 2.3, 2.2, 2.1, 2.0), 0),
+                                          ((2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7), 315),
+                                          ((2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.72, 2.7), 270)])
+def test_vswr_worst_phase_in_both_orders(tmp_path, peaks, worst):
+    params = {f"pk{k}": peak for k, peak in enumerate(peaks)}
+    figures, _ = run_vswr(tmp_path, kick=0, **params)
+    assert figures["worst_phase_deg"] == worst
+    assert figures["idrain_worst_ma"] == pytest.approx(10 + worst / 45, abs=0.01)
+    assert figures["vds_max_v"] == pytest.approx(max(peaks), abs=0.002)
+
+
+def test_vswr_load_reflection(tmp_path):
+    # 2:1 (|gamma| 1/3) reads as right as 3:1; an L-arm twice too large reads wrong
+    figures, _ = run_vswr(tmp_path, edit=lambda deck: with_params(deck, {"gmag": 1 / 3}))
+    assert figures["load_err"] < 0.005
+    figures, _ = run_vswr(folder(tmp_path / "wrong"), edit=lambda deck: deck.replace(
+        "L45  l45 0 {zx(45)/(turn*f0)}", "L45  l45 0 {2*zx(45)/(turn*f0)}"))
+    assert figures["load_err"] > 0.1
+
+
+def test_vswr_enable_order(tmp_path):
+    # DRV_EN and DET_EN through mid-rail at 1.1 ns, BIAS_EN 4 ns later
+    def edit(deck):
+        deck = deck.replace(".save v(rfout)", ".save v(drv_en) v(det_en) v(bias_en) v(rfout)")
+        return deck.replace("print vds_max_v", "meas tran t_drv when v(drv_en)=0.6 rise=1\n"
+                            "meas tran t_det when v(det_en)=0.6 rise=1\n"
+                            "meas tran t_bias when v(bias_en)=0.6 rise=1\nprint t_drv t_det t_bias vds_max_v")
+    figures, _ = run_vswr(tmp_path, edit=edit)
+    assert figures["t_drv"] == pytest.approx(1.1e-9, abs=1e-12)
+    assert figures["t_det"] == pytest.approx(1.1e-9, abs=1e-12)
+    assert figures["t_bias"] - figures["t_drv"] == pytest.approx(4e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("drop", ["Vgate gate VSS 0.3", "Vsource switch_s VSS 0.05"])
+def test_vswr_missing_node_fails(tmp_path, drop):
+    # a stand-in without the switch's gate or source: no figure is printed
+    stub = VSWR_STUB.read_text()
+    assert drop in stub
+    figures, text = run_vswr(tmp_path, stub=stub.replace(drop, ""))
+    assert not figures
+    assert re.search(r"(?i)error|not available", text)
+
+
+def test_vswr_missing_or_garbled_core_fails(tmp_path):
+    figures, text = simulate(tmp_path, deck_text("vswr"), "")
+    assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
+    # a stand-in cut off halfway: its subcircuit never ends
+    text = VSWR_STUB.read_text()
+    figures, _ = simulate(folder(tmp_path / "garbled"), deck_text("vswr"), text[:len(text) // 2])
+    assert not figures
+
+
+def run_standby(tmp_path, edit=None, stub=None, **params):
+    """The standby deck on the pa stub, whose rails are resistors."""
+    text = STUB.read_text() if stub is None else stub
+    return simulate(tmp_path, deck_text("standby", edit), with_params(text, params))
+
+
+@pytest.mark.parametrize("drain_r, rail_r", [(4e6, 12e6), (12e6, 4e6)])
+def test_standby_known_answer_both_rails(tmp_path, drain_r, rail_r):
+    figures, _ = run_standby(tmp_path, pdrain_r=drain_r, p12_r=rail_r)
+    assert figures["idrain_standby_ua"] == pytest.approx(0.8 / drain_r * 1e6, rel=0.002)
+    assert figures["i12_standby_ua"] == pytest.approx(1.2 / rail_r * 1e6, rel=0.002)
+    assert figures["istandby_ua"] == pytest.approx((0.8 / drain_r + 1.2 / rail_r) * 1e6, rel=0.002)
+
+
+def test_standby_inputs_held_low(tmp_path):
+    # every enable and the RF input at most 0 over the whole run
+    names = ["drv_en", "bias_en", "det_en", "tm_on", "tm_sel", "rfin"]
+
+    def edit(deck):
+        deck = deck.replace(".save i(vdrain_src)", ".save " + " ".join(f"v({n})" for n in names) + " i(vdrain_src)")
+        meas = "\n".join(f"meas tran hi_{n} max v({n}) from=0 to=40n" for n in names)
+        return deck.replace("print istandby_ua", meas + "\nprint " + " ".join(f"hi_{n}" for n in names) + " istandby_ua")
+    figures, _ = run_standby(tmp_path, edit=edit, pdrain_r=4e6, p12_r=6e6)
+    for name in names:
+        assert figures[f"hi_{name}"] < 1e-6, name
+
+
+def test_standby_missing_or_garbled_core_fails(tmp_path):
+    figures, text = simulate(tmp_path, deck_text("standby"), "")
+    assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
+    text = STUB.read_text()
+    figures, _ = simulate(folder(tmp_path / "garbled"), deck_text("standby"), text[:len(text) // 2])
+    assert not figures
