@@ -67,11 +67,12 @@ datasheet:
 	$(PYTHON) tools/datasheet.py --run $(RUN) --sweeps doc/model_sweeps.csv --out doc $(if $(COMMIT),--commit $(COMMIT))
 
 # corner crossings, run once outside CI: each bench at each crossing at its own
-# rails, pa over the band, idle stopping low and high; two crossings at a time;
+# rails, pa over the band, idle stopping low and high, vswr at its rows' 0.88 V
+# drain rail, standby with the blocks; two crossings at a time;
 # then pa at tt and ss_hot with and without pa_core's estimated metal resistance,
 # and on the schematics alone; doc/crossings.md is written from the runs
 CROSSINGS := x_ss_cold_hi:0.88 x_ff_hot:0.72 x_ss_res_bcs:0.72 x_ss_cap_bcs:0.72 x_ff_cap_wcs:0.88 x_sf:0.72 x_fs:0.72
-CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check
+CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check standby
 CROSS := signoff sim signoff/crossings/anaverra-crossings.toml
 crossings: coils-check layout rtl model
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -84,7 +85,9 @@ crossings: coils-check layout rtl model
 	  $(CROSS) idle --corner $$corner --samples 0 --at vdrain=$$rail --at stop_high=0,1 -j 2 \
 	    --out $$out/idle > $$out.idle.txt; \
 	  $(CROSS) $(CROSS_BLOCKS) --corner $$corner --samples 0 -j 2 \
-	    --out $$out/blocks > $$out.blocks.txt; wait'
+	    --out $$out/blocks > $$out.blocks.txt; \
+	  $(CROSS) vswr --corner $$corner --samples 0 --at vdrain=0.88 -j 1 \
+	    --out $$out/vswr > $$out.vswr.txt; wait'
 	@for entry in tt:0.8 ss_hot:0.72; do corner=$${entry%%:*}; rail=$${entry##*:}; \
 	  echo "== $$corner with and without the estimated metal resistance"; \
 	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.44e9 --at strap=1,1e-6 -j 2 \

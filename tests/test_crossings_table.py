@@ -7,7 +7,7 @@ import sys
 from conftest import ROOT
 
 TOOL = ROOT / "tools" / "crossings_table.py"
-BENCHES = ["pa", "idle", "switch_rc", "drv_edge", "bias_check", "det_transfer", "mux_check"]
+BENCHES = ["pa", "idle", "switch_rc", "drv_edge", "bias_check", "det_transfer", "mux_check", "vswr", "standby"]
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,3 +104,24 @@ def test_row_in_no_configuration_fails(tmp_path):
                                           .replace('about = "output power"\n', 'about = "power"\n'))
     done, out = table(tmp_path, runs)
     assert done.returncode == 1 and "is in no configuration" in done.stderr and not out.exists()
+
+
+def test_vswr_and_standby_columns(tmp_path):
+    runs = make_runs(tmp_path)
+    spec = runs / "x_ss" / "group" / "spec"
+    (spec / "vswr" / "x_ss_fin_2400000000.0" / "run.log").write_text(
+        "vds_max_v = 2.7083\nvgd_max_v = 2.3503\nworst_phase_deg = 270\nidrain_worst_ma = 37.68\nload_err = 0.0008\n")
+    (spec / "standby" / "x_ss_fin_2400000000.0" / "run.log").write_text(
+        "istandby_ua = 8.7\nidrain_standby_ua = 0.2\ni12_standby_ua = 8.5\n")
+    done, out = table(tmp_path, runs)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| corner | where | vds_max_v | vgd_max_v | worst_phase_deg | idrain_worst_ma | load_err |" in text
+    assert "| x_ss | fin_2400000000.0 | 2.708 | 2.35 | 270 | 37.68 | 0.0008 |" in text
+    assert "| corner | where | istandby_ua | idrain_standby_ua | i12_standby_ua |" in text
+    assert "| x_ss | fin_2400000000.0 | 8.7 | 0.2 | 8.5 |" in text
+
+
+def test_missing_standby_runs_fail(tmp_path):
+    done, out = table(tmp_path, make_runs(tmp_path, benches=[b for b in BENCHES if b != "standby"]))
+    assert done.returncode == 1 and "no runs of standby" in done.stderr and not out.exists()

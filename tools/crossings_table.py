@@ -26,6 +26,8 @@ COLUMNS = {
     "bias_check": ["settle_ns", "pulldown_ns"],
     "det_transfer": ["err_db_max"],
     "mux_check": ["sel1_v", "sel0_v", "off_v", "settle_ns"],
+    "vswr": ["vds_max_v", "vgd_max_v", "worst_phase_deg", "idrain_worst_ma", "load_err"],
+    "standby": ["istandby_ua", "idrain_standby_ua", "i12_standby_ua"],
 }
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -120,7 +122,8 @@ def build(root, config=CONFIG):
              f"Runs of `make crossings` (signoff sim on {config}), commit {made_from}: the extracted netlists "
              f"(capacitance only) of {', '.join(drawn) or 'no block'}, the schematics of the other blocks. Each corner "
              f"runs at its own rails; pa at 2.400, 2.440 and 2.4835 GHz, idle with the drive stopping low (stop_high 0) "
-             f"and high (1). signoff sim labels every row 'on the schematic' while some blocks have no layout.", ""]
+             f"and high (1), vswr (a 3:1 load at eight phases) at the 0.88 V drain rail, standby with every enable "
+             f"low. signoff sim labels every row 'on the schematic' while some blocks have no layout.", ""]
     for bench, columns in COLUMNS.items():
         if not tables[bench]:
             continue
