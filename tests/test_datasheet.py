@@ -257,6 +257,15 @@ def test_tables_from_a_small_run(tmp_path, monkeypatch):
     assert "no report.json" in blocks["run"]
 
 
+def test_cells_extracted_by_the_project(tmp_path):
+    # signoff heads a project's own netlist (the regrouped ones) 'extracted by the project',
+    # and the netlist's text names the cell again after that line
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench pa\n* switch, extracted by the project\n* switch\n.subckt switch D G S\n"
+                    ".ends switch\n* drv_last, extracted by Magic\n* load_net\n")
+    assert datasheet.read_cells(path) == {"switch": True, "drv_last": True, "load_net": False}
+
+
 def test_calibration_must_match_the_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     config = datasheet.read_config()

@@ -189,12 +189,13 @@ def read_log(path):
 
 
 def read_cells(path):
-    """The cells in a run's cells.spice, each True where signoff put in its extracted netlist."""
+    """The cells in a run's cells.spice, each True where signoff put in its extracted netlist:
+    Magic's, or the project's own (the regrouped netlists), whose text then names the cell again."""
     cells = {}
     for line in read_text(path, "cell netlist").splitlines():
-        match = re.fullmatch(r"\* (\w+)(, extracted by Magic)?\s*", line)
+        match = re.fullmatch(r"\* (\w+)(, extracted by (?:Magic|the project))?\s*", line)
         if match:
-            cells[match[1]] = bool(match[2])
+            cells[match[1]] = cells.get(match[1], False) or bool(match[2])
     return cells
 
 
