@@ -1,31 +1,37 @@
 * ---------------------------------------------------------------------------
-* load_net.spice  Class-E load network, H2 trap and rail decoupling
+* load_net.spice  Class-E load network, pi match, H2 trap, decoupling
 * ---------------------------------------------------------------------------
 .subckt load_net DRAIN OUT VDRAIN VSS
 
-* feed coil, 5 nH (6.2 nH effective): 30 um track keeps the DC drop near 60 mV
+* feed coil, 3.9 nH (4.5 nH effective): part of the drain's resonance (q 0.7
+* with the 2 pF on the extracted drain); 30 um track keeps the DC drop near 40 mV
 XL1 VDRAIN DRAIN VSS coil_feed
 
-* C1: the switch's 1 pF Coss and the feed coil's end make the rest
-XC1 DRAIN VSS cap_cmim w=10u l=10u
+* C1: no capacitor of its own. The extracted switch's 1.46 pF Coss, its 167 fF
+* to the gate, the coils' ports and the drain run already make about 2 pF,
+* twice what the network would ask for at 18 ohm
 
-* series resonator, QL 1.5 at RL 12.5 ohm; C2 at 0.65 of the calculator's
-* 15 pF (9.75 pF), retuned in simulation for power at ss_hot and a flat band
+* series branch: L2 1.85 nH and C2 15.1 pF leave about +16 ohm of excess
+* reactance at 2.44 GHz, chosen in simulation for efficiency against the
+* extracted drain capacitance (doc/failures.md, the network retune)
 XL2 DRAIN SERIES VSS coil_series
-XC2a SERIES MATCH cap_cmim w=57u l=57u
-XC2b SERIES MATCH cap_cmim w=57u l=57u
+XC2a SERIES MATCH cap_cmim w=71u l=71u
+XC2b SERIES MATCH cap_cmim w=71u l=71u
 * C2 bottom plates on MATCH, estimated at 2% of C2
-Cbot_c2 MATCH VSS 195f
+Cbot_c2 MATCH VSS 302f
 
-* L-network from 50 ohm down to RL less the coils' loss, shunt arm
-* resonant near 4.88 GHz (Cm with Lt), the middle of the second-harmonic band:
-* Cm 1.66 pF sets 4.90 GHz at typical caps with the TRAP node's parasitics
-* (the coil's port, Cm's bottom plate) and 50 pH of return path; cmim's
-* +-10% moves it to 4.74 and 5.15 GHz
+* low-pass pi from 50 ohm down to about 18 ohm less the coils' loss:
+* Cp at MATCH, Lm, and the shunt arm at OUT. Cp and Lm take H3 and H5 to
+* under -38 dBc (the arm alone is inductive above 2f and passed them)
+* Cp 1.94 pF; its bottom plate is on VSS
+XCp MATCH VSS cap_cmim w=36u l=36u
 XLm MATCH OUT VSS coil_match
-XCm OUT TRAP cap_cmim w=33.3u l=33.3u
+* shunt arm, series resonant near 4.9 GHz (Cm with Lt and 50 pH of return
+* path), the middle of the second-harmonic band; at 2.44 GHz it is the pi's
+* output capacitance
+XCm OUT TRAP cap_cmim w=21.5u l=21.5u
 * Cm bottom plate on TRAP, estimated at 2% of Cm
-Cbot_cm TRAP VSS 33f
+Cbot_cm TRAP VSS 14f
 XLt TRAP TRAP_RETURN VSS coil_trap
 * return path from Lt to the ground plane, estimate: 50 um of wide TopMetal2 and its via stack
 Lret TRAP_RETURN VSS 50p

@@ -197,8 +197,9 @@ def drive_fit(found):
 # -- load network ------------------------------------------------------------------
 
 NET_NAMES = ("cd", "l1", "r1", "l2", "r2", "c2", "cb", "lm", "rm", "co", "cm", "lt", "rt")
-# starting values: the circuit's elements and estimates of the coils' port capacitance
-NET_START = (0.45e-12, 6.2e-9, 6.0, 1.24e-9, 3.0, 9.75e-12, 0.3e-12, 1.35e-9, 2.0, 0.3e-12, 1.66e-12, 0.56e-9, 1.0)
+# starting values: the circuit's elements and estimates of the coils' port capacitance;
+# cb holds the pi's input capacitor Cp with C2's bottom plates
+NET_START = (0.3e-12, 4.5e-9, 4.4, 1.89e-9, 4.6, 15.1e-12, 2.3e-12, 2.0e-9, 3.0, 0.3e-12, 0.69e-12, 1.41e-9, 2.3)
 
 
 def network(p, f, rl=50.0):

@@ -179,3 +179,26 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   second and third pass of the Class-E solve, and the turn-off loss from drv_edge's edge and the gate levels. With
   the parameter files of the failing runs: -0.02, +0.20, +0.28 and -0.11 dB at tt, ss_hot, ss_cold and ff_cold
   (hand runs of the model against the same pa figures).
+
+## 26. Network retune toward zero-voltage switching (three attempts)
+- **Failed:** the drain was at 0.85 V when the gate crossed 0.65 V at tt (0.55 to 0.95 V over the corners), so C was
+  dumped at every turn-on; H3 and H5 at the load were -29.0 and -27.0 dBc at tt (extracted core, `pa`).
+- **Cause:** the extracted drain carries about 2 pF (Coss 1.46 pF, 167 fF to the gate, the coils' ports and C1),
+  twice the calculator's C1 at 12.5 ohm. Zero-voltage switching with that C needs more swing current: the finite-feed
+  Class-E relations at duty 0.45 to 0.5 ask for 28 to 45 mW at 0.8 V, with a feed of 1 to 3 nH. With Q-10 coils the
+  extra circulating current costs more than the dumped charge (0.5 C V^2 f, about 1.8 mW at tt). The shunt arm of the
+  L-network is inductive above 2f, so H3 and H5 passed.
+- **Attempt 1 (zero-voltage switching first):** feed 1.6 to 2.6 nH, RL 12 to 19 ohm, C1 removed; bench of the switch
+  schematic with an ideal gate pulse, the real coils and 0.29 pF for the extraction, at tt: zvs_v 0.13 to 0.29 V at
+  drain efficiency 34 to 41% (the best 40.9% with the gate's on-time 20 ps shorter), pdrain 20 to 30 mW, vpeak 2.1 to
+  2.3 V at 0.8 V, H3 -17 to -27 dBc. No drain efficiency of 50% was found under zvs_v 0.45 V in about 400 points.
+- **Attempt 2 (efficiency first):** RL 18 to 21 ohm, feed 2.5 to 3.5 nH, the same bench: drain efficiency 50.4 to
+  54% at zvs_v 0.55 to 0.98 V, with H3 at -22 to -25 dBc.
+- **Attempt 3 (kept):** feed 3.9 nH, L2 1.85 nH with C2 15.1 pF, no C1, and a low-pass pi: Cp 1.94 pF at MATCH,
+  Lm 1.96 nH, Cm 0.69 pF with Lt 1.35 nH resonant near 4.9 GHz. Extracted core, `pa` at 2.44 GHz: tt 10.37 dBm,
+  DE 49.1%, zvs_v 0.84 V, vpeak 1.95 V at 0.8 V, pdrain 22.2 mW, 1.2 V rail 40.5 mW (pdc 62.6 mW), H2/H3/H5 -45.1,
+  -40.6, -59.0 dBc; ss_hot 6.56 dBm, DE 36.0%, zvs_v 0.68 V, H2/H3/H5 -40.1, -40.2, -72.9 dBc. Schematic at tt:
+  10.28 dBm, DE 45.8%, zvs_v 0.70 V, vpeak 2.14 V, H3 -37.4 dBc. The pi's fundamental cost in the switch bench: 0.2 to
+  0.4 dB of output power at equal drain power (Cp's current through Lm, whose loss rises with its larger L).
+- **Open:** zvs_v (0.3 V at tt, 0.45 V at every corner) and drain efficiency (50% at tt, 38% at ss_hot) are not both
+  reachable with Q-10 coils and this switch; the network is kept at its efficiency.
