@@ -82,7 +82,7 @@ module anaverra_pa(drive, vdrain, freq, vdd12, drv_en, bias_en, det_en, tm_on, t
     real zx_re, zx_im, zs_re, zs_im, zf_re, zf_im, yl_re, yl_im, zl_re, zl_im;
     real h_re, h_im, t_re, t_im, u_re, u_im, d;
     real a00, a01, a02, a10, a11, a12, a20, a21, a22, c00, c01, c02, det3;
-    real t_off, i_off, p_off, p_1, keep, ron_lin, ron_use, i2, i_rms, v_on, th_off, th_on, sn1, cs1, sn2;
+    real t_off, i_off, p_off, p_1, keep, ron_lin, ron_use, i2, i_rms, v_on, disc, th_off, th_on, sn1, cs1, sn2;
     integer pass;
     real idc, ic, is, vd_re, vd_im, vo_re, vo_im, p_out, amp, a0, vdiff, vrep_v, vsel;
 
@@ -234,7 +234,11 @@ module anaverra_pa(drive, vdrain, freq, vdd12, drv_en, bias_en, det_en, tm_on, t
             i2 = (idc*idc*th_on + ic*ic*(th_on/2 + sn2/4) + is*is*(th_on/2 - sn2/4)
                   - 2*idc*ic*(cs1 - 1) + 2*idc*is*sn1 - ic*is*sn1*sn1)/th_on;
             i_rms = sqrt(max(i2, 0) + 1e-12);
-            v_on = 0.5*vk*(1 - sqrt(max(1 - 4*1.2*i_rms*ron_lin/vk, 0)));
+            // past 4 I Ron = vk the channel saturates and the quadratic has no root: a smooth
+            // floor on its discriminant keeps the slope finite for Newton (a hard max stalled
+            // the operating point at ss_hot)
+            disc = 1 - 4*1.2*i_rms*ron_lin/vk;
+            v_on = 0.5*vk*(1 - sqrt(0.5*(disc + sqrt(disc*disc + 1e-4))));
             ron_use = ron_lin/max(1 - v_on/vk, 0.2) + rstrap;
         end
 

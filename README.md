@@ -10,17 +10,17 @@ single-pi models outside the drawn core.
 ## 1. Block diagram
 
 The driver squares the 50 ohm RF input and drives the switch gate through a coupling capacitor; the gate's
-mean is set by a replica of the switch. The load network shapes the drain voltage, traps the second harmonic
-and matches to 50 ohm.
+mean is set by a replica of the switch. The load network shapes the drain voltage, traps the second harmonic,
+filters the third and fifth, and matches to 50 ohm.
 
 ```
             VDD12 (1.2 V)                                          VDRAIN (0.8 V)
               |                                                       |  Cdec
-RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1, 5 nH)
+RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1, 3.9 nH)
  50 ohm  NAND(DRV_EN)  taper    |        |                            |
-                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -- Lm -+-- RFOUT --> pad, 50 ohm
-                         detector   BIAS_EN, hv pull-down          |    C1               Cm
-                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap at 4.88 GHz)
+                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
+                         detector   BIAS_EN, hv pull-down          |               Cp     Cm
+                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap near 4.9 GHz)
                                                                    VSS                    |
                detector: PMOS peak follower + hold C -> VDET --+                         VSS
                          replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
@@ -135,12 +135,17 @@ while it is low) needs both phases of the drive, so a drive that stops low or hi
 the gate and the bias node to ground: within 4.6 ns of a stop low (`bias_check`), and with no drain current
 left after a stop high (`idle` with stop_high = 1).
 
-The network is sized by the calculator at RL 12.5 ohm with QL 1.5 (`python3 -m pacalc design --power 29.5 --vdd
-0.8 --ql 1.5 --feed-l 6.16 --coil-r-series 2.0`). Every coil has Q 10 at 2.44 GHz, so a high QL would cost most of
-the power; the second harmonic is instead shorted by the L-network's shunt arm, Cm in series with Lt, resonant
-at 4.90 GHz with the TRAP node's parasitics and 50 pH of estimated return path. C1 is the switch's own output
-capacitance (1.17 pF on the schematic, 1.46 pF extracted), the feed coil's end capacitance and 0.15 pF more; C2 is
-0.65 of the calculator's value, retuned for power at ss_hot and a flat band.
+The network is retuned in simulation on the extracted drain, which carries about 2 pF (the switch's Coss of 1.45 pF,
+its 167 fF to the gate, the coils' ports and the drain run), twice the shunt capacitance that a nominal Class-E takes
+at 12.5 ohm. C1 is therefore that capacitance alone, with no capacitor of its own. The feed coil is 3.88 nH, which
+resonates with it (q about 0.7) and cuts the overshoot when the drive is lost. L2 (1.85 nH) with C2 (15.1 pF) leaves
+about +16 ohm of excess reactance at 2.44 GHz, chosen for efficiency. A low-pass pi matches to 50 ohm from about
+18 ohm: Cp (1.94 pF) at MATCH, Lm (1.96 nH), and a shunt arm of Cm (0.69 pF) in series with Lt (1.35 nH), which is
+resonant near 4.9 GHz with the TRAP node's parasitics and 50 pH of estimated return path and shorts the second
+harmonic. Cp and Lm take the third and fifth harmonics, which the arm alone, inductive above 2f, passed. Every coil
+has Q 10 at 2.44 GHz. Zero-voltage switching with 2 pF on the drain needs more circulating current than these coils
+can carry at a drain efficiency of 50%, so the network is kept at its efficiency and the drain is at 0.7 to 0.9 V
+when the switch turns on (design failures, entry 27).
 
 The detector is a PMOS source follower with its bulk on its source, peak-detecting the tapped output, and an
 equal replica at three times its current. The difference VDET - VREP is proportional to the output amplitude;

@@ -229,3 +229,13 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   0.4 dB of output power at equal drain power (Cp's current through Lm, whose loss rises with its larger L).
 - **Open:** zvs_v (0.3 V at tt, 0.45 V at every corner) and drain efficiency (50% at tt, 38% at ss_hot) are not both
   reachable with Q-10 coils and this switch; the network is kept at its efficiency.
+
+## 28. Model's operating point failed at ss_hot
+- **Failed:** with the retuned network, the model bench stopped at ss_hot: ngspice found no operating point for the
+  compiled model ("Transient op failed, timestep too small"), so ripple and model_agree had no value there
+  (`signoff run signoff/anaverra.toml`, regrouped core).
+- **Cause:** the switch's on-voltage comes from the root of v^2 - vk v + 1.2 I Ron vk = 0, whose discriminant was
+  clamped at zero by a hard max. At ss_hot the fitted vk (0.65 V) put the switch current at the clamp, where the
+  square root's slope is infinite, and Newton's steps failed. With vk out of the model the point converged.
+- **Fix:** a smooth floor on the discriminant, 0.5 (x + sqrt(x^2 + 1e-4)). The same decks at tt, ss_cold and ff_cold
+  give the same output power to 1e-5 dB; ss_hot now converges at 7.56 dBm against 7.22 dBm on the transistors.
