@@ -7,9 +7,11 @@
 * with the 2 pF on the extracted drain); 30 um track keeps the DC drop near 40 mV
 XL1 VDRAIN DRAIN VSS coil_feed
 
-* C1: no capacitor of its own. The extracted switch's 1.46 pF Coss, its 167 fF
-* to the gate, the coils' ports and the drain run already make about 2 pF,
-* twice what the network would ask for at 18 ohm
+* C1: the extracted switch's 1.45 pF Coss, its 167 fF to the gate, the coils'
+* ports and the drain run make about 2 pF; 0.49 pF more holds the drain under
+* 3.0 V into a 3:1 load at ff_cold (3.20 V without it, 2.73 V with it) and
+* gains a point of efficiency at ss_hot
+XC1 DRAIN VSS cap_cmim w=18u l=18u
 
 * series branch: L2 1.85 nH and C2 15.1 pF leave about +16 ohm of excess
 * reactance at 2.44 GHz, chosen in simulation for efficiency against the

@@ -239,3 +239,14 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   square root's slope is infinite, and Newton's steps failed. With vk out of the model the point converged.
 - **Fix:** a smooth floor on the discriminant, 0.5 (x + sqrt(x^2 + 1e-4)). The same decks at tt, ss_cold and ff_cold
   give the same output power to 1e-5 dB; ss_hot now converges at 7.56 dBm against 7.22 dBm on the transistors.
+
+## 29. Switch over 3.0 V into a 3:1 load after the retune
+- **Failed:** with no C1 capacitor of its own, the vswr run at ff_cold and 0.88 V put 3.20 V on the switch at 315
+  degrees (2.82 V at 0 degrees), against the 3.0 V rating; 2.71 V before the retune (`signoff run`, regrouped core).
+- **Cause:** the smaller drain capacitance and feed raised the drain swing into reactive loads.
+- **Attempts** (regrouped core, `signoff sim ... vswr --corner ff_cold --at vdrain=0.88` and `pa --corner ss_hot`):
+  the feed back at 5 nH, 3.02 V, DE 38.7% at ss_hot; C2 raised to 19.2 pF, 3.24 V; C1 of 0.29 pF, 2.89 V, DE 38.9% at
+  ss_hot and 49.6% at tt, zvs_v 1.02 V at tt; C1 of 0.49 pF, 2.73 V, DE 38.9% at ss_hot and 49.2% at tt, zvs_v 1.12 V
+  at tt, vpeak 2.13 V in pa at ff_cold.
+- **Fix:** C1 of 0.49 pF (cmim 18 x 18 um), for 0.27 V of margin into 3:1. It moves the turn-on further from zero
+  voltage, and drain efficiency rises at ss_hot, so the network is kept at its efficiency.
