@@ -4,7 +4,7 @@ anaverra design review
 
 The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11); the review of
-the first whole circuit added R12 to R18. The table keeps each failing case, its severity, the fix and the run
+the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31. The table keeps each failing case, its severity, the fix and the run
 that covers it. R1 to R11 give the figures of the first whole circuit (schematic: transistors, generated coil
 models, estimated wire loads); R12 to R18 give those of the core with the switch, drv_last and the detector
 drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches named, as in
@@ -189,6 +189,57 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        model bench gives 0.012 dB on the extracted core.
      - ``model_agree`` and ``ripple`` at every corner; the planted fault ``trap_coil_swapped`` (ripple 1.42 dB at
        tt against 0.37).
+   * - R24
+     - Equal power slices give steps of only 0.4 to 1.9 dB, since output depends on width only through Ron.
+     - serious
+     - Not built yet: the power steps (weighted slices) are a later step of the plan.
+     - None yet.
+   * - R25
+     - A shared replica bias with off slices' pull-downs on it drops vbias to about 0.45 V.
+     - serious
+     - Not built yet, with the power steps.
+     - None yet.
+   * - R26
+     - Peak ceiling against the transients: the loss of drive added 0.36 to 0.39 V over pa's peak at ff_cold, and a
+       3:1 load adds up to 0.55 V, against the 3.0 V rating.
+     - serious
+     - The retuned network's 3.88 nH feed leaves almost no drive-loss overshoot (pa 2.39 V, idle 2.39 V at ff_cold
+       without C1). Into a 3:1 load that network reached 3.20 V, so C1 of 0.49 pF was added (2.73 V at ff_cold,
+       design failures, entry 29). Figures of every corner are in the README.
+     - ``vswr_vds`` and ``vswr_vgd`` (one ``vswr`` run a corner, eight phases), ``vds_max``, ``vgd_max``,
+       ``idle_vds`` and ``idle_high_vds`` at every corner.
+   * - R27
+     - PWR synchronised bit by bit passes through a third step.
+     - serious
+     - Not built yet: pa_ctrl has no PWR input until the power steps are built.
+     - None yet.
+   * - R28
+     - The plan's new rows against the CI budget: eight VSWR phases a corner and more steps would bring 133 to 165
+       whole-circuit runs.
+     - serious
+     - One ``vswr`` run a corner with the load's phase stepped along it; the extraction regrouped into the drawn
+       instances (R31), which cuts a pa run from about 300 s to 70 to 115 s of CPU.
+     - The CI wall time, recorded with each landing.
+   * - R29
+     - Standby with the control clock running draws current that d_cosim does not show.
+     - minor
+     - ``standby`` runs with CLK stopped and every enable low (0.083 uA at tt, 0.25 uA at ss_hot, extracted core).
+       The logic's share comes from the flow: 40.2 uW clocked at 50 MHz and 0.008 uW stopped (OpenSTA on the routed
+       pa_ctrl at the typical library, 1.2 V, 25 C).
+     - ``standby_typ`` and ``standby_hot``; the ``flow`` bench prints logic_power_uw and logic_standby_uw.
+   * - R30
+     - DC budget of a nominal Class-E point: about 37 mA from the drain rail with 40.5 mW on the 1.2 V rail.
+     - minor
+     - The retune stays near 22 mA; pdc is 59.3 mW at tt. The 1.2 V rail is 37.3 mW against the 30 mW aimed at,
+       listed in ``signoff/pending`` (rail_12v).
+     - ``pdc`` at tt; pa prints p12_w.
+   * - R31
+     - A regrouped extraction that drops the fingers' junction areas turns the extracted figures optimistic.
+     - minor
+     - ``tools/regroup.py`` sums each instance's fingers' ad, as, pd and ps by Magic's convention, swapped for fingers
+       drawn the other way, and keeps every capacitor. Coss at tt 1.4527 pF regrouped against 1.4567 pF flat.
+     - ``tests/test_regroup.py`` (Coss of a small cell within 2% on both, a reversed finger, garbled and missing
+       netlists); ``switch_rc`` on both netlists.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

@@ -19,7 +19,7 @@ filters the third and fifth, and matches to 50 ohm.
 RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1, 3.9 nH)
  50 ohm  NAND(DRV_EN)  taper    |        |                            |
                          activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
-                         detector   BIAS_EN, hv pull-down          |               Cp     Cm
+                         detector   BIAS_EN, hv pull-down          |    C1         Cp     Cm
                                                              [switch: 32 x sg13_hv_nmos]  Lt (trap near 4.9 GHz)
                                                                    VSS                    |
                detector: PMOS peak follower + hold C -> VDET --+                         VSS
@@ -137,15 +137,15 @@ left after a stop high (`idle` with stop_high = 1).
 
 The network is retuned in simulation on the extracted drain, which carries about 2 pF (the switch's Coss of 1.45 pF,
 its 167 fF to the gate, the coils' ports and the drain run), twice the shunt capacitance that a nominal Class-E takes
-at 12.5 ohm. C1 is therefore that capacitance alone, with no capacitor of its own. The feed coil is 3.88 nH, which
-resonates with it (q about 0.7) and cuts the overshoot when the drive is lost. L2 (1.85 nH) with C2 (15.1 pF) leaves
+at 12.5 ohm. C1 is that capacitance and 0.49 pF more, which holds the switch under 3.0 V into a 3:1 load at
+ff_cold (2.73 V against 3.20 V without it). The feed coil is 3.88 nH, which resonates with it (q about 0.7) and cuts the overshoot when the drive is lost. L2 (1.85 nH) with C2 (15.1 pF) leaves
 about +16 ohm of excess reactance at 2.44 GHz, chosen for efficiency. A low-pass pi matches to 50 ohm from about
 18 ohm: Cp (1.94 pF) at MATCH, Lm (1.96 nH), and a shunt arm of Cm (0.69 pF) in series with Lt (1.35 nH), which is
 resonant near 4.9 GHz with the TRAP node's parasitics and 50 pH of estimated return path and shorts the second
 harmonic. Cp and Lm take the third and fifth harmonics, which the arm alone, inductive above 2f, passed. Every coil
 has Q 10 at 2.44 GHz. Zero-voltage switching with 2 pF on the drain needs more circulating current than these coils
-can carry at a drain efficiency of 50%, so the network is kept at its efficiency and the drain is at 0.7 to 0.9 V
-when the switch turns on (design failures, entry 27).
+can carry at a drain efficiency of 50%, so the network is kept at its efficiency and the drain is at about 1 V when
+the switch turns on (design failures, entries 27 and 29).
 
 The detector is a PMOS source follower with its bulk on its source, peak-detecting the tapped output, and an
 equal replica at three times its current. The difference VDET - VREP is proportional to the output amplitude;

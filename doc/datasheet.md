@@ -12,8 +12,9 @@ production tester measure the output power without an RF instrument.
 A CMOS driver on the 1.2 V rail squares the RF input and drives the gate of a single hv NMOS switch through a
 coupling capacitor. The gate's mean level comes from a diode-connected replica of the switch, so the low level
 tracks the switch threshold. The load network shapes the drain voltage and matches the switch to 50 ohm. It
-holds a shunt capacitor C1 at the drain (which includes the switch's output capacitance), a series L2-C2
-resonator and a low-pass L-network whose shunt arm is a series trap at the second harmonic. A drive activity
+holds a shunt capacitance C1 at the drain (mostly the switch's output capacitance), a series L2-C2 branch and a
+low-pass pi to 50 ohm, whose output arm is a series trap at the second harmonic and whose input capacitor and
+series coil filter the third and fifth. A drive activity
 detector turns the gate bias off and pulls the gate to VSS when the RF drive stops, so the switch is
 never left biased with gain.
 
@@ -36,8 +37,8 @@ The blocks and their signals are shown below.
               |                                                       |  Cdec
 RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1)
  50 ohm  NAND(DRV_EN)  taper    |        |                            |
-                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -- Lm -+-- RFOUT --> pad, 50 ohm
-                         detector   BIAS_EN, hv pull-down          |    C1               Cm
+                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
+                         detector   BIAS_EN, hv pull-down          |    C1         Cp     Cm
                                                              [switch: 32 x sg13_hv_nmos]  Lt (trap at 2 f0)
                                                                    VSS                    |
                detector: PMOS peak follower + hold C -> VDET --+                         VSS
