@@ -109,6 +109,15 @@ def test_tool_writes_the_netlist(tmp_path):
     assert sorted(instances(out.read_text())) == ["XA", "XB"]
 
 
+def assert_refused(tmp_path, text, message):
+    """The tool run on a netlist of the given text fails with the message and writes nothing."""
+    flat = tmp_path / "flat.spice"
+    flat.write_text(text)
+    done, out = run_tool(tmp_path, flat)
+    assert done.returncode != 0 and message in done.stderr, done.stderr
+    assert not out.exists()
+
+
 def test_missing_netlist_fails(tmp_path):
     done, out = run_tool(tmp_path, tmp_path / "absent.spice")
     assert done.returncode != 0 and "cannot be read" in done.stderr
@@ -116,41 +125,22 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    garbled = tmp_path / "garbled.spice"
-    garbled.write_text(FLAT.read_text().replace("ad=1.75p", "ad=1.7.5p"))
-    done, out = run_tool(tmp_path, garbled)
-    assert done.returncode != 0 and "not a number" in done.stderr
-    assert not out.exists()
+    assert_refused(tmp_path, FLAT.read_text().replace("ad=1.75p", "ad=1.7.5p"), "not a number")
 
 
 def test_truncated_netlist_fails(tmp_path):
-    truncated = tmp_path / "truncated.spice"
-    truncated.write_text(FLAT.read_text().replace(".ends pair", ""))
-    done, out = run_tool(tmp_path, truncated)
-    assert done.returncode != 0 and ".subckt" in done.stderr
-    assert not out.exists()
+    assert_refused(tmp_path, FLAT.read_text().replace(".ends pair", ""), ".subckt")
 
 
 def test_fingers_short_of_the_schematic_fail(tmp_path):
-    short = tmp_path / "short.spice"
-    short.write_text(re.sub(r"(?m)^X19 .*\n", "", FLAT.read_text()))
-    done, out = run_tool(tmp_path, short)
-    assert done.returncode != 0 and "XB takes 10 fingers" in done.stderr
-    assert not out.exists()
+    assert_refused(tmp_path, re.sub(r"(?m)^X19 .*\n", "", FLAT.read_text()), "XB takes 10 fingers")
 
 
 def test_fingers_left_over_fail(tmp_path):
-    extra = tmp_path / "extra.spice"
-    extra.write_text(FLAT.read_text().replace(
-        "C0 D G", "X20 D G S S sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=9u l=0.45u pre_layout=0\nC0 D G"))
-    done, out = run_tool(tmp_path, extra)
-    assert done.returncode != 0 and "1 extracted fingers fit no schematic instance" in done.stderr
-    assert not out.exists()
+    extra = FLAT.read_text().replace(
+        "C0 D G", "X20 D G S S sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=9u l=0.45u pre_layout=0\nC0 D G")
+    assert_refused(tmp_path, extra, "1 extracted fingers fit no schematic instance")
 
 
 def test_finger_of_another_width_fails(tmp_path):
-    wide = tmp_path / "wide.spice"
-    wide.write_text(re.sub(r"(?m)^(X5 .*)w=9u", r"\1w=10u", FLAT.read_text()))
-    done, out = run_tool(tmp_path, wide)
-    assert done.returncode != 0
-    assert not out.exists()
+    assert_refused(tmp_path, re.sub(r"(?m)^(X5 .*)w=9u", r"\1w=10u", FLAT.read_text()), "fit")
