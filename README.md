@@ -44,29 +44,29 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` on commit 71ae602, the CI run on a clean clone.
-pa_ctrl acts in every whole-circuit run: it runs in Icarus through d_cosim and drives the enables. The
-transistor figures are on the extracted core: the switch, drv_last and the detector are simulated from their
-extracted netlists (capacitance only, with pa_core's estimated metal resistance), while drv_front, gate_bias,
-load_net and test_mux are simulated from their schematics; signoff labels such rows "on the schematic" because
-four blocks have no layout. The model rows come from the `model` bench, the Verilog-A model with parameters
-fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V 27 C, ss_hot 1.08/0.72 V
-105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row says otherwise; the
-peak voltages are at the 0.88 V drain rail.
+The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit ecadf36 on a clean clone.
+pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources. The transistor
+figures are on the extracted core: the switch, drv_last and the detector are simulated from their extracted
+netlists, regrouped into the drawn instances (capacitance only, with pa_core's estimated metal resistance), while
+drv_front, gate_bias, load_net and test_mux are simulated from their schematics; signoff labels such rows "on the
+schematic" because four blocks have no layout. The model rows come from the `model` bench, the Verilog-A model with
+parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V 27 C, ss_hot
+1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row says
+otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power, dBm | >= 7 at tt, >= 5 | 10.00 | 6.31 | 8.66 | 12.57 | extracted core, `pa` |
-| drain efficiency, % | >= 30 at tt, >= 22 | 46.8 | 34.8 | 46.9 | 57.6 | extracted core, `pa` |
-| peak drain voltage at 0.88 V, V | <= 3.3 | 2.03 | 1.81 | 2.12 | 2.16 | extracted core, `pa` |
-| second harmonic at the load, dBc | <= -30 | -46.8 | -40.5 | -40.6 | -40.9 | extracted core, `pa` |
-| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.012 | 0.21 | 0.24 | 0.43 | extracted core, `pa` |
+| output power, dBm | >= 7 at tt, >= 5 | 10.35 | 7.27 | 9.31 | 12.48 | extracted core, `pa` |
+| drain efficiency, % | >= 30 at tt, >= 22 | 49.2 | 38.9 | 52.5 | 57.9 | extracted core, `pa` |
+| peak drain voltage at 0.88 V, V | <= 3.3 | 1.92 | 1.63 | 1.88 | 2.12 | extracted core, `pa` |
+| second harmonic at the load, dBc | <= -30 | -47.6 | -48.8 | -47.4 | -37.5 | extracted core, `pa` |
+| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.032 | 0.25 | 0.27 | 0.40 | extracted core, `pa` |
 | detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.12 | | | | extracted core, `pa` |
-| total DC power, mW | <= 70 at tt | 61.9 | | | | extracted core, `pa` |
-| output after loss of drive, dBm | <= -40 | -134 | -143 | -136 | -129 | extracted core, `idle` |
-| power ripple over the band, dB | <= 1.0 | 0.37 | 0.38 | 0.44 | 0.24 | model, `model` |
-| model against transistors, dB | <= 0.5 | 0.012 | 0.19 | 0.27 | 0.11 | model and extracted core, `model` |
-| stretch: drain efficiency at tt, % | >= 40 | 46.8 | | | | extracted core, `pa` |
+| total DC power, mW | <= 70 at tt | 59.3 | | | | extracted core, `pa` |
+| output after loss of drive, dBm | <= -40 | -141 | -153 | -147 | -140 | extracted core, `idle` |
+| power ripple over the band, dB | <= 1.0 | 0.18 | 0.15 | 0.25 | 0.16 | model, `model` |
+| model against transistors, dB | <= 0.5 | 0.13 | 0.17 | 0.18 | 0.26 | model and extracted core, `model` |
+| stretch: drain efficiency at tt, % | >= 40 | 49.2 | | | | extracted core, `pa` |
 
 The logic and its flow are judged once (`logic` and `flow`, same run), as the next table gives.
 
@@ -77,52 +77,57 @@ The logic and its flow are judged once (`logic` and `flow`, same run), as the ne
 | routing DRC and antenna violations | 0 | 0 | the stock OpenROAD flow, routed pa_ctrl, `flow` |
 | worst setup slack at slow and fast, 5% derate, ns | >= 0 | 1.919 | OpenSTA on the routed netlist and parasitics, `flow` |
 | worst hold slack at slow and fast, 5% derate, ns | >= 0 | 0.066 | OpenSTA on the routed netlist and parasitics, `flow` |
+| logic power clocked at 50 MHz / clock stopped, uW | (printed) | 40.2 / 0.008 | OpenSTA report_power, typical library, `flow` |
 
 The flow's block is 722 um2 of cells in an 80 x 80 um core, at a 4.0 ns clock (250 MHz, the top of the control
 clock's range). The project's own rows, from the same run, are in the next table.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.14 / 9.81 | 6.50 / 6.05 | 8.88 / 8.37 | 12.66 / 12.43 | extracted core, `pa` |
-| second harmonic at the band edges, worst, dBc | <= -30 | -44.6 | -38.1 | -37.9 | -39.1 | extracted core, `pa` |
-| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.002 | 0.001 | 0.000 | extracted core, `pa` |
-| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 2.03 | 1.81 | 2.12 | 2.16 | extracted core, `pa` |
-| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 1.82 | 1.42 | 1.74 | 1.98 | extracted core, `pa` |
-| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 2.27 / 2.02 | 1.88 / 1.78 | 2.36 / 2.08 | 2.52 / 2.55 | extracted core, `idle` |
-| output after the drive stops high, dBm | <= -40 | -133 | -134 | -129 | -120 | extracted core, `idle` |
+| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.41 / 10.27 | 7.31 / 7.21 | 9.40 / 9.20 | 12.54 / 12.40 | extracted core, `pa` |
+| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -48.1 | -45.9 | -34.4 | extracted core, `pa` |
+| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.5 / -42.1 | -42.8 / -42.5 | -43.8 / -43.3 | -43.0 / -42.6 | extracted core, `pa` |
+| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -63.8 / -59.5 | -68.3 / -69.1 | -67.5 / -60.2 | -64.7 / -61.3 | extracted core, `pa` |
+| drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 49.2 | 38.9 | 52.5 | 57.9 | extracted core, `pa` |
+| drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.12 | 0.97 | 1.01 | 1.18 | extracted core, `pa` |
+| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.003 | 0.002 | 0.000 | extracted core, `pa` |
+| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.92 | 1.63 | 1.88 | 2.12 | extracted core, `pa` |
+| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 1.68 | 1.30 | 1.51 | 1.93 | extracted core, `pa` |
+| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.92 / 1.92 | 1.63 / 1.63 | 1.88 / 1.88 | 2.12 / 2.22 | extracted core, `idle` |
+| switch V(D,S) / V(D,G) into a 3:1 load, eight phases, 0.88 V, V | <= 3.0 | 2.39 / 2.01 | 1.98 / 1.58 | 2.35 / 1.93 | 2.73 / 2.37 | extracted core, `vswr` |
+| drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 26.7 | 20.1 | 22.6 | 34.3 | extracted core, `vswr` |
+| standby current, EN low, CLK stopped, no RF, uA | <= 0.2 at tt, <= 20 at ss_hot | 0.083 | 0.25 | | | extracted core, `standby` |
+| output after the drive stops high, dBm | <= -40 | -137 | -148 | -134 | -128 | extracted core, `idle` |
 | drain current after loss of drive, low / high, mA | <= 1 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | extracted core, `idle` |
-| drv_last 20-80% edge in the driver chain, ps | <= 65 | 40.3 | 61.0 | 58.9 | 28.6 | drv_last extracted, `drv_edge` |
-| gate pull-down after loss of drive, ns | <= 10 | 3.22 | 4.52 | 4.33 | 2.38 | drv_last and switch extracted, `bias_check` |
+| drv_last 20-80% edge in the driver chain, ps | <= 65 | 34.9 | 50.4 | 46.3 | 24.5 | drv_last extracted, `drv_edge` |
+| gate pull-down after loss of drive, ns | <= 10 | 3.22 | 4.44 | 4.24 | 2.38 | drv_last and switch extracted, `bias_check` |
 | gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 3.26 | | | | drv_last and switch extracted, `bias_check` |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
-| detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.14 | 0.25 | 0.05 | 0.37 | extracted detector, `det_transfer` |
-| detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.8 | -1.2 | -2.0 | extracted detector, `det_transfer` |
+| detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.39 | 0.20 | 0.20 | extracted detector, `det_transfer` |
+| detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.9 | -2.1 | -2.0 | extracted detector, `det_transfer` |
 | TEST settling after TM_SEL turns, to 1 mV, ns | <= 20 | 8.3 | 9.3 | 13.9 | 7.9 | schematic test_mux, `mux_check` |
 
-Printed without a row, same run, at 2.44 GHz: H3 and H5 at the load -29.1 and -27.0 dBc at tt (-30.2 and -25.0 dBc
-at ff_cold); power-added efficiency with both rails' DC power in the denominator 16.1% at tt (10.4 to 21.4% over
-the corners); gate levels 0.31 to 1.20 V at tt; drain at 0.85 V when the gate crosses 0.65 V at tt (0.55 to
-0.95 V over the corners: the network is tuned for power at ss_hot and a flat band, not for zero-voltage
-switching); BIAS_EN 4.0 ns after DRV_EN and DRV_EN 4.0 ns after BIAS_EN falls at every corner; switch Ron 1.53 ohm
-and Coss 1.46 pF at tt (extracted); the driver chain's 1.2 V power 38.0 mW at tt. The model's curves over the
-drain rail, the band and temperature are in `doc/model_sweeps.csv` (`make sweeps` on that run's fits) and in the
-datasheet, `doc/datasheet.md`, whose tables and plots `make datasheet` writes from that run.
+The rails' power at 2.44 GHz (`pa`, same run): drain 22.1 / 13.7 / 16.3 / 30.6 mW and 1.2 V rail 37.3 / 27.5 /
+27.7 / 48.4 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
+denominator 18.2 / 12.9 / 19.3 / 22.4%. The 1.2 V rail stays over the 30 mW aimed at (listed in
+`signoff/pending`), and the drain is at about 1 V when the switch turns on: the network is kept at its efficiency
+rather than at zero-voltage switching (design failures, entries 27 and 29). The standby figure leaves out the
+control logic, which draws nothing through d_cosim: 40.2 uW clocked at 50 MHz and 0.008 uW with the clock stopped
+(`flow`). The model's curves over the drain rail, the band and temperature are in `doc/model_sweeps.csv` and in
+the datasheet, `doc/datasheet.md`, both from the runs of commit 71ae602, before the network was retuned; they
+have not been written again.
 
 The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
-alone, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each (switch_off as above; drv_last's edge
-from ideal 50 ps ramps into Cc and the drawn switch, 26.1 to 53.4 ps; the detector's own error without the mux,
-0.06 to 0.24 dB). The four planted faults are caught: the drawn switch's gate left open (LVS), the hold-node
-resistor ten times too long (pulldown), the trap coil instantiated from the L-network coil's line (ripple) and
-BIAS_EN raised with DRV_EN in pa_ctrl (logic_bench). The whole CI run took 87 minutes on 8 cores (`make test`
-5230 s), against the 30 minutes aimed at: a pa run on the extracted core takes about 6 minutes with pa_ctrl in the
-run, and the model's fault reruns the model bench at every corner.
+alone on the regrouped netlists, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each. The planted
+faults are the drawn switch's gate left open (LVS), the hold-node resistor ten times too long (pulldown), the trap
+capacitor drawn 30 um square instead of 21.5 um (model_agree: 0.54 dB at tt and ff_cold) and BIAS_EN raised with
+DRV_EN in pa_ctrl (logic_bench). The trap coil taken from the pi coil's line is not caught on the retuned network,
+since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 20 minutes
+on 8 cores (`.ci/run` 1192 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
 
-The crossings (ff hot at the low rails, slow cold at the high rails, passives against transistors, sf and fs) are
-run outside CI by `make crossings` into `doc/crossings.md` (commit 4fef56a, before pa_ctrl was in the run): every
-row holds there but the switch's off-state current at ff and 105 C, 0.167 mA against 0.1 (listed in
-`signoff/pending`); the estimated metal resistance costs 0.11 dB of output power at tt and ss_hot, and the
-schematics alone give 10.07 and 6.32 dBm against 9.99 and 6.31 dBm on the extracted core. Items not met are
-listed in `signoff/pending`, which CI prints.
+The crossings in `doc/crossings.md` (`make crossings`) are from commit 4fef56a, before the regrouped extraction,
+the retuned network and pa_ctrl in the run, and have not been run again; the switch's off-state current at ff and
+105 C, 0.167 mA against 0.1, stays in `signoff/pending` after three recorded attempts (design failures, entry 17).
 
 ## 3. Design
 

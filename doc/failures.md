@@ -250,3 +250,14 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   at tt, vpeak 2.13 V in pa at ff_cold.
 - **Fix:** C1 of 0.49 pF (cmim 18 x 18 um), for 0.27 V of margin into 3:1. It moves the turn-on further from zero
   voltage, and drain efficiency rises at ss_hot, so the network is kept at its efficiency.
+
+## 30. The model faults on the retuned network
+- **Failed:** trap_coil_swapped (Lt from the pi coil's line) gave ripple 0.23 dB at tt, under the 1 dB it must
+  break; a trap capacitor at Cp's size (36 um) tilted the band by 1.33 dB at tt and 1.18 dB at ff_cold, but the
+  network fit missed by over 100% at ss_hot and ss_cold, so the ripple row had no value there and the fault check
+  counted no catch (CI run of commit 91865b0).
+- **Cause:** the pi's trap arm sits far above the band, so a wrong coil moves it further away from the band, not
+  into it; a resonance near 3 GHz is outside the network fit's starting range.
+- **Fix:** trap_cap_size draws Cm 30 um square (3.6 GHz): the fit holds at every corner (ripple 0.68 to 0.78 dB) and
+  the model's agreement misses by 0.54 dB at tt and ff_cold (`signoff sim ... model` on the patched copy).
+  trap_coil_swapped stays as a listed miss.
