@@ -113,17 +113,17 @@ denominator 18.2 / 12.9 / 19.3 / 22.4%. The 1.2 V rail stays over the 30 mW aime
 `signoff/pending`), and the drain is at about 1 V when the switch turns on: the network is kept at its efficiency
 rather than at zero-voltage switching (design failures, entries 27 and 29). The standby figure leaves out the
 control logic, which draws nothing through d_cosim: 40.2 uW clocked at 50 MHz and 0.008 uW with the clock stopped
-(`flow`). The model's curves over the drain rail, the band and temperature are in `doc/model_sweeps.csv` and in
-the datasheet, `doc/datasheet.md`, both from the runs of commit 71ae602, before the network was retuned; they
-have not been written again.
+(`flow`). The datasheet, `doc/datasheet.md`, takes its tables and plots from this run (`make datasheet`). The model's
+curves over the drain rail, the band and temperature (`doc/model_sweeps.csv`, `make sweeps`) are from commit
+71ae602, before the network was retuned, and have not been written again.
 
 The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
 alone on the regrouped netlists, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each. The planted
 faults are the drawn switch's gate left open (LVS), the hold-node resistor ten times too long (pulldown), the trap
 capacitor drawn 30 um square instead of 21.5 um (model_agree: 0.54 dB at tt and ff_cold) and BIAS_EN raised with
 DRV_EN in pa_ctrl (logic_bench). The trap coil taken from the pi coil's line is not caught on the retuned network,
-since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 20 minutes
-on 8 cores (`.ci/run` 1192 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
+since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 21 minutes
+on 8 cores (`.ci/run` 1249 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
 
 The crossings in `doc/crossings.md` (`make crossings`) are from commit 4fef56a, before the regrouped extraction,
 the retuned network and pa_ctrl in the run, and have not been run again; the switch's off-state current at ff and
