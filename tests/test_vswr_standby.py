@@ -90,15 +90,6 @@ def test_vswr_missing_node_fails(tmp_path, drop):
     assert re.search(r"(?i)error|not available", text)
 
 
-def test_vswr_missing_or_garbled_core_fails(tmp_path):
-    figures, text = simulate(tmp_path, deck_text("vswr"), "")
-    assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
-    # a stand-in cut off halfway: its subcircuit never ends
-    text = VSWR_STUB.read_text()
-    figures, _ = simulate(folder(tmp_path / "garbled"), deck_text("vswr"), text[:len(text) // 2])
-    assert not figures
-
-
 def run_standby(tmp_path, edit=None, stub=None, **params):
     """The standby deck on the pa stub, whose rails are resistors."""
     text = STUB.read_text() if stub is None else stub
@@ -126,9 +117,11 @@ def test_standby_inputs_held_low(tmp_path):
         assert figures[f"hi_{name}"] < 1e-6, name
 
 
-def test_standby_missing_or_garbled_core_fails(tmp_path):
-    figures, text = simulate(tmp_path, deck_text("standby"), "")
+@pytest.mark.parametrize("bench", ["vswr", "standby"])
+def test_missing_or_garbled_core_fails(tmp_path, bench):
+    figures, text = simulate(tmp_path, deck_text(bench), "")
     assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
-    text = STUB.read_text()
-    figures, _ = simulate(folder(tmp_path / "garbled"), deck_text("standby"), text[:len(text) // 2])
+    # a stand-in cut off halfway: its subcircuit never ends
+    text = (VSWR_STUB if bench == "vswr" else STUB).read_text()
+    figures, _ = simulate(folder(tmp_path / "garbled"), deck_text(bench), text[:len(text) // 2])
     assert not figures
