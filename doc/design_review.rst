@@ -28,7 +28,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - Vb comes from a diode-connected replica of the switch (Vb about Vth + 0.25 V) instead of a divider of the
        1.2 V rail. The low level is 0.24 V at ff_cold, 0.29 V under the threshold; 0.35 V on the gate with 3 V
        on the drain draws 1 to 2 uA.
-     - ``pa`` at every corner (vgate_lo_v, de_pct); ``switch_rc`` ioff_ma. The ff_hot crossing is not run yet.
+     - ``pa`` at every corner (vgate_lo_v, de_pct); ``switch_rc`` ioff_ma. At the ff, 105 C crossing the off-state
+       current is 0.167 mA against 0.1, listed in ``signoff/pending`` (``doc/crossings.md``, commit b9491aa).
    * - R2
      - A 2 to 4 nH feed is not a choke: peak drain voltage above 3.4 V and H2 of -22 to -25 dBc with the
        calculator's C1.
@@ -120,8 +121,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - minor
      - Estimated series resistances in ``pa_core`` (sheet resistance times squares, written beside each): switch
        drain and source straps 0.04 ohm each, drain run 0.055 ohm, drv_last's output and its run to Cc 0.34 ohm.
-     - ``pa`` on the extracted core with the estimates; without them pout is 0.11 dB higher at tt and ss_hot
-       (``doc/crossings.md``).
+     - ``pa`` on the extracted core with the estimates; without them pout is 0.11 dB higher at tt and 0.10 dB at
+       ss_hot (``doc/crossings.md``, commit b9491aa).
    * - R15
      - H3 -26.7 dBc and H5 -30.3 dBc at the load, with no row in the specification.
      - minor
@@ -133,7 +134,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        rating.
      - serious
      - The lower RL and the larger C1 lower the drain peak: 2.16 V at ff_cold and 0.88 V in ``pa`` (extracted core).
-       At the ff, cap wcs crossing: 2.44 V in ``pa`` (2.4835 GHz) and 2.73 V in ``idle`` (``doc/crossings.md``).
+       At the ff, cap wcs crossing: 2.20 V in ``pa``, 2.19 V in ``idle`` and 2.71 V in ``vswr`` into 3:1
+       (``doc/crossings.md``, commit b9491aa).
      - vds_max, vgd_max, idle_vds and idle_high_vds at every corner; the crossing table.
    * - R17
      - The H2 trap sat at 4.77 GHz, under the 2f band: -31.7 dBc on the top channel at ss_cold and -30.2 dBc at the
@@ -230,8 +232,9 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
    * - R30
      - DC budget of a nominal Class-E point: about 37 mA from the drain rail with 40.5 mW on the 1.2 V rail.
      - minor
-     - The retune stays near 22 mA; pdc is 59.3 mW at tt. The 1.2 V rail is 37.3 mW against the 30 mW aimed at,
-       listed in ``signoff/pending`` (rail_12v).
+     - The retune stays near 22 mA; pdc is 59.3 mW at tt. The 1.2 V rail is 37.3 mW against the 30 mW aimed at:
+       three attempts (a narrower driver, a smaller Cc, a bias branch at half current) reached 30 mW only with drain
+       efficiency under the 48% and 38% rows (design failures, entry 31). Listed in ``signoff/pending`` (rail_12v).
      - ``pdc`` at tt; pa prints p12_w.
    * - R31
      - A regrouped extraction that drops the fingers' junction areas turns the extracted figures optimistic.

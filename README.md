@@ -125,9 +125,13 @@ DRV_EN in pa_ctrl (logic_bench). The trap coil taken from the pi coil's line is 
 since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 21 minutes
 on 8 cores (`.ci/run` 1249 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
 
-The crossings in `doc/crossings.md` (`make crossings`) are from commit 4fef56a, before the regrouped extraction,
-the retuned network and pa_ctrl in the run, and have not been run again; the switch's off-state current at ff and
-105 C, 0.167 mA against 0.1, stays in `signoff/pending` after three recorded attempts (design failures, entry 17).
+The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, on the
+regrouped extracted core with pa_ctrl in the run. Output power is at least 7.26 dBm and drain efficiency at least
+38.3% at every crossing and band edge, H2 at most -37.5 dBc, and the switch sees at most 2.71 V into a 3:1 load
+(ff, -40 C, cap wcs, 0.88 V). Standby at ff and 105 C with the low rails is 8.7 uA. Two project rows are missed
+there and listed in `signoff/pending`: the switch's off-state current at ff and 105 C, 0.167 mA against 0.1, after
+three recorded attempts (design failures, entry 17), and the drain at turn-on at ss, -40 C and the high rails,
+1.27 V at 2.4835 GHz against the 1.25 V regression bound.
 
 ## 3. Design
 

@@ -261,3 +261,36 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 - **Fix:** trap_cap_size draws Cm 30 um square (3.6 GHz): the fit holds at every corner (ripple 0.68 to 0.78 dB) and
   the model's agreement misses by 0.54 dB at tt and ff_cold (`signoff sim ... model` on the patched copy).
   trap_coil_swapped stays as a listed miss.
+
+## 31. The 1.2 V rail over the 30 mW aimed at (three attempts)
+- **Failed:** the 1.2 V rail draws 37.25 mW at tt (pdc 59.3 mW), against 30 mW aimed at.
+- **Cause:** the driver's output stage takes 23.2 mW of it and its predriver 7.4 mW (current senses on drv_last's
+  supply pins in the tt pa deck); most of that is the switch's gate charge through Cc, C V^2 f with the series
+  capacitance of Cc and the gate. The bias branch takes 3.1 mW. Every cut in drive or gate swing raises Ron and
+  slows the turn-off, and drain efficiency at ss_hot, 38.9% against its 38% row, falls first.
+- **Runs:** copies of the run folders of `signoff sim signoff/anaverra.toml` at commit b9491aa (pa at tt and 0.8 V,
+  pa at ss_hot and 0.72 V, drv_edge at ss_hot, idle at ff_cold and 0.88 V stopping low and high), with the
+  instances edited in their cells. drv_last's regrouped extracted netlist was scaled in width and finger count,
+  its wiring capacitors kept, and not redrawn. Idle peak is V(D,S) at ff_cold, 0.88 V, stop low / high.
+
+  The attempts are listed in the next table.
+
+  | attempt | 1.2 V rail at tt, mW | DE tt / ss_hot, % | pout ss_hot, dBm | zvs_v tt, V | vpeak tt, V | idle peak, V | drv_edge ss_hot, ps |
+  |---|---|---|---|---|---|---|---|
+  | as built | 37.25 | 49.2 / 38.9 | 7.27 | 1.12 | 1.76 | 2.12 / 2.22 | 50.4 |
+  | 1: drv_last at 0.8 of its width | 34.92 | 48.5 / 37.8 | 7.03 | 1.14 | 1.74 | 2.10 / 2.23 | 56.2 |
+  | 1: drv_last at 0.7 | 33.75 | 48.1 / 36.8 | 6.87 | 1.15 | 1.72 | 2.09 / 2.23 | 60.1 |
+  | 1: predriver alone at 0.7 | 36.45 | 48.8 / 38.2 | 7.15 | 1.15 | 1.75 | 2.11 / 2.22 | 54.2 |
+  | 2: Cc two thirds (2 x 63 um) | 34.85 | 48.2 / 37.8 | 7.02 | 1.07 | 1.74 | 2.10 / 2.10 | 48.0 |
+  | 2: Cc two thirds, drv_last at 0.8 | 32.58 | 47.6 / 36.8 | 6.81 | 1.08 | 1.72 | 2.09 / 2.09 | 53.4 |
+  | 3: bias branch at half current (R1 8.6 um, replica 230 um) | 35.93 | 49.0 / 38.8 | 7.22 | 1.12 | 1.75 | 2.11 / 2.30 | 50.3 |
+  | 3: the same, drv_last at 0.9 | 34.79 | 48.8 / 38.4 | 7.12 | 1.11 | 1.74 | 2.10 / 2.30 | 53.2 |
+  | 3: the same, Cc two thirds, drv_last at 0.7 | 30.16 | 46.9 / 35.8 | 6.62 | 1.09 | 1.70 | 2.07 / 2.16 | 57.1 |
+  | 3: the same, Cc two thirds, drv_last at 0.6 | 28.93 | 46.3 / 34.6 | 6.36 | 1.10 | 1.68 | 2.05 / 2.16 | 62.5 |
+
+- **Open:** 30 mW is reached only with drain efficiency under the project's rows (48% at tt, 38% at every corner). The
+  best point that keeps every row, 34.8 mW (bias branch at half current with drv_last at 0.9), leaves 0.4 points
+  over the 38% row at ss_hot before mismatch and the crossings, and the doubled R1 sets a start-up time constant of
+  about 6 ns by hand (300 ohm into Cc and the bias capacitor, against the 4 ns of R5; pa's settle_db at tt rose from
+  0.0002 to 0.0027 dB). It is not taken: drv_last is redrawn as slices for
+  the power steps, where the rail falls with the step. rail_12v stays in `signoff/pending` with 37.25 mW.
