@@ -113,9 +113,10 @@ denominator 18.2 / 12.9 / 19.3 / 22.4%. The 1.2 V rail stays over the 30 mW aime
 `signoff/pending`), and the drain is at about 1 V when the switch turns on: the network is kept at its efficiency
 rather than at zero-voltage switching (design failures, entries 27 and 29). The standby figure leaves out the
 control logic, which draws nothing through d_cosim: 40.2 uW clocked at 50 MHz and 0.008 uW with the clock stopped
-(`flow`). The datasheet, `doc/datasheet.md`, takes its tables and plots from this run (`make datasheet`). The model's
-curves over the drain rail, the band and temperature (`doc/model_sweeps.csv`, `make sweeps`) are from commit
-71ae602, before the network was retuned, and have not been written again.
+(`flow`). The datasheet, `doc/datasheet.md`, takes its tables and plots from `signoff run signoff/anaverra.toml`
+at commit b9491aa outside CI (`make datasheet`), whose figures equal those above to the last digit printed. The
+model's curves over the drain rail, the band and temperature (`doc/model_sweeps.csv`) were written by
+`make sweeps MODEL_RUN=build/signoff/anaverra` from the same run's fits.
 
 The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
 alone on the regrouped netlists, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each. The planted
