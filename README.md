@@ -125,6 +125,8 @@ capacitor drawn 30 um square instead of 21.5 um (model_agree: 0.54 dB at tt and 
 DRV_EN in pa_ctrl (logic_bench). The trap coil taken from the pi coil's line is not caught on the retuned network,
 since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 21 minutes
 on 8 cores (`.ci/run` 1249 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
+The CI run of commit f3416a4 on a clean clone, with the same circuits and benches, took 14 minutes (`make test`
+821 s), with the same verdicts.
 
 The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, on the
 regrouped extracted core with pa_ctrl in the run. Output power is at least 7.26 dBm and drain efficiency at least
