@@ -265,8 +265,8 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 ## 31. The 1.2 V rail over the 30 mW aimed at (three attempts)
 - **Failed:** the 1.2 V rail draws 37.25 mW at tt (pdc 59.3 mW), against 30 mW aimed at.
 - **Cause:** the driver's output stage takes 23.2 mW of it and its predriver 7.4 mW (current senses on drv_last's
-  supply pins in the tt pa deck); most of that is the switch's gate charge through Cc, C V^2 f with the series
-  capacitance of Cc and the gate. The bias branch takes 3.1 mW. Every cut in drive or gate swing raises Ron and
+  supply pins in the tt pa deck). By hand, most of that is the switch's gate charge through Cc, C V^2 f with the
+  series capacitance of Cc and the gate; the senses did not split it. The bias branch takes 3.1 mW. Every cut in drive or gate swing raises Ron and
   slows the turn-off, and drain efficiency at ss_hot, 38.9% against its 38% row, falls first.
 - **Runs:** copies of the run folders of `signoff sim signoff/anaverra.toml` at commit b9491aa (pa at tt and 0.8 V,
   pa at ss_hot and 0.72 V, drv_edge at ss_hot, idle at ff_cold and 0.88 V stopping low and high), with the
@@ -292,5 +292,5 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   best point that keeps every row, 34.8 mW (bias branch at half current with drv_last at 0.9), leaves 0.4 points
   over the 38% row at ss_hot before mismatch and the crossings, and the doubled R1 sets a start-up time constant of
   about 6 ns by hand (300 ohm into Cc and the bias capacitor, against the 4 ns of R5; pa's settle_db at tt rose from
-  0.0002 to 0.0027 dB). It is not taken: drv_last is redrawn as slices for
-  the power steps, where the rail falls with the step. rail_12v stays in `signoff/pending` with 37.25 mW.
+  0.0002 to 0.0027 dB). It is not taken: drv_last is redrawn as slices for the power steps, where the rail falls
+  with the step. rail_12v stays in `signoff/pending` with 37.25 mW.
