@@ -1,4 +1,4 @@
-* load_net_ac: load network input impedance and transfer, 2.3 to 2.6 GHz
+* load_net_ac: load network input impedance and transfer, 2.3 to 2.6 GHz, and its rejection at 2 f
 * ---------------------------------------------------------------------------
 * load_net_ac.sp  network AC bench for the Verilog-A model's fit
 * ---------------------------------------------------------------------------
@@ -47,5 +47,17 @@ wrdata load_net_ac.txt zin_re zin_im out_re out_im match_re match_im trap_re tra
 let zin_mag = abs(-1/i(vdrain_ac))
 meas ac zin_ohm find zin_mag at=2.44e9
 print zin_ohm
+
+* rejection of the second harmonic: the transfer from DRAIN to RFOUT at its weakest in
+* the band (2.400 to 2.4835 GHz) over its strongest at twice the band (4.800 to 4.967 GHz)
+ac lin 21 2.4e9 2.4835e9
+let out_band = abs(v(rfout))
+meas ac band_min min out_band
+set bandplot = "$curplot"
+ac lin 21 4.8e9 4.967e9
+let out_h2 = abs(v(rfout))
+meas ac h2_max max out_h2
+let h2_rej_db = 20*log10({$bandplot}.band_min/h2_max)
+print h2_rej_db
 .endc
 .end

@@ -14,7 +14,9 @@
 .include ../circuit/pa_core.spice
 .include det_cal.inc
 
-Xpa rfin rfout test vdrain vdd12 0 drv_en bias_en det_en tm_on tm_sel pa_core
+* the full step: every slice's drive and bias enable from pa_ctrl, PWR = 3
+Xpa rfin rfout test vdrain vdd12 0 drv_en drv_en1 drv_en2 drv_en3 bias_en bias_en1 bias_en2 bias_en3
++ det_en tm_on tm_sel pa_core
 
 * rails through their bond wires
 Vdd12_src vdd12_s 0 {vdd}
@@ -30,22 +32,28 @@ Rrf rf_s rfin 50
 
 * pa_ctrl drives the enables: Icarus through d_cosim, 250 MHz control clock
 * (the top of its range), rising edges at 0.1 + 4k ns. Reset is released and EN,
-* TEST_EN and TEST_SEL rise at 0.6 ns: DRV_EN and DET_EN follow at the 12.1 ns edge,
-* BIAS_EN at 16.1. TEST_SEL falls at 46 ns (TM_SEL at 56.1), EN at 58 ns (BIAS_EN
-* off at 68.1, DRV_EN at 72.1).
+* TEST_EN, TEST_SEL and PWR = 3 stand from 0.6 ns. PWR is taken after two equal samples
+* and EN acts only after it: DRV_EN0 and DET_EN follow at the 20.1 ns edge, BIAS_EN0 and
+* slices 1 to 3's drive and bias enables at 24.1. TEST_SEL falls at 46 ns (TM_SEL at
+* 56.1), EN at 58 ns (every BIAS_EN and slices 1 to 3's DRV_EN off at 68.1, DRV_EN0 at 72.1).
 Vclk      clk      0 pulse(0 {vdd} 0 200p 200p 1.8n 4n)
 Vrst_n    rst_n    0 pwl(0 0 0.5n 0 0.7n {vdd})
 Ven       en       0 pwl(0 0 0.5n 0 0.7n {vdd} 57.9n {vdd} 58.1n 0)
 Vtest_en  test_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
 Vtest_sel test_sel 0 pwl(0 0 0.5n 0 0.7n {vdd} 45.9n {vdd} 46.1n 0)
+* PWR = 3, the full step, set before reset is released
+Vpwr1     pwr1     0 {vdd}
+Vpwr0     pwr0     0 {vdd}
 
 * bridges: threshold at mid-rail in, 200 ps edges and the 1.2 V rail's levels out;
 * XSPICE's 1 ns default delays are set to 1 ps
-Actl_in  [clk rst_n en test_en test_sel] [d_clk d_rst_n d_en d_test_en d_test_sel] ctl_in
+Actl_in  [clk rst_n en test_en test_sel pwr1 pwr0] [d_clk d_rst_n d_en d_test_en d_test_sel d_pwr1 d_pwr0] ctl_in
 .model ctl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-Actl     [d_clk d_rst_n d_en d_test_en d_test_sel] [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] ctl
+Actl     [d_clk d_rst_n d_en d_test_en d_test_sel d_pwr1 d_pwr0]
++ [d_drv_en3 d_drv_en2 d_drv_en1 d_drv_en d_bias_en3 d_bias_en2 d_bias_en1 d_bias_en d_det_en d_tm_on d_tm_sel] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pa_ctrl.vvp"] delay=1e-12
-Actl_out [d_drv_en d_bias_en d_det_en d_tm_on d_tm_sel] [drv_en bias_en det_en tm_on tm_sel] ctl_out
+Actl_out [d_drv_en3 d_drv_en2 d_drv_en1 d_drv_en d_bias_en3 d_bias_en2 d_bias_en1 d_bias_en d_det_en d_tm_on d_tm_sel]
++ [drv_en3 drv_en2 drv_en1 drv_en bias_en3 bias_en2 bias_en1 bias_en det_en tm_on tm_sel] ctl_out
 .model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * pad and 50 ohm load
@@ -56,14 +64,15 @@ Rload rfout 0 50
 Rtester test 0 1meg
 Ctester test 0 1p
 
-.save v(rfout) v(rfin) v(test) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate) v(drv_en) v(bias_en)
+.save v(rfout) v(rfin) v(test) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate0) v(xpa.gate1) v(xpa.gate2)
++ v(xpa.gate3) v(drv_en) v(bias_en)
 + i(vdrain_src) i(vdd12_src) i(vrf)
 
 .control
 set num_threads=1
 tran 1p 80n 0 5p
 
-* windows A and B of 20 whole cycles each, from 39.1 ns (23 ns after BIAS_EN); B ends
+* windows A and B of 20 whole cycles each, from 39.1 ns (15 ns after BIAS_EN); B ends
 * by 55.8 ns at 2.400 GHz, before the mux turns at 56.1 ns
 let per = 1/fin
 let ta = 39.1e-9
@@ -117,15 +126,33 @@ let pae_total_pct = 100*(pout_w - pin_w)/(pdrain_w + p12_w)
 
 * switch stress over the whole run, disable segment included, at the switch's own pins
 let vds = v(xpa.switch_d) - v(xpa.switch_s)
-let vgd = v(xpa.switch_d) - v(xpa.gate)
 meas tran vpeak_v max vds from=0 to=80n
 meas tran vds_max_v max vds from=0 to=80n
-meas tran vgd_max_v max vgd from=0 to=80n
+* V(D,G) on each slice's gate; the worst is the row's figure
+let vgd0 = v(xpa.switch_d) - v(xpa.gate0)
+let vgd1 = v(xpa.switch_d) - v(xpa.gate1)
+let vgd2 = v(xpa.switch_d) - v(xpa.gate2)
+let vgd3 = v(xpa.switch_d) - v(xpa.gate3)
+meas tran vgd0_max_v max vgd0 from=0 to=80n
+meas tran vgd1_max_v max vgd1 from=0 to=80n
+meas tran vgd2_max_v max vgd2 from=0 to=80n
+meas tran vgd3_max_v max vgd3 from=0 to=80n
+let vgd_max_v = vgd0_max_v
+if vgd1_max_v > vgd_max_v
+  let vgd_max_v = vgd1_max_v
+end
+if vgd2_max_v > vgd_max_v
+  let vgd_max_v = vgd2_max_v
+end
+if vgd3_max_v > vgd_max_v
+  let vgd_max_v = vgd3_max_v
+end
 
-* gate levels and drain voltage at turn-on (gate through 0.65 V, the nominal threshold), window B
-meas tran vgate_lo_v min v(xpa.gate) from=$&tb to=$&tc
-meas tran vgate_hi_v max v(xpa.gate) from=$&tb to=$&tc
-meas tran t_on when v(xpa.gate)=0.65 rise=last from=$&tb to=$&tc
+* gate levels and drain voltage at turn-on (gate through 0.65 V, the nominal threshold), window B,
+* on slice 0's gate (every slice's gate has the same levels at the full step)
+meas tran vgate_lo_v min v(xpa.gate0) from=$&tb to=$&tc
+meas tran vgate_hi_v max v(xpa.gate0) from=$&tb to=$&tc
+meas tran t_on when v(xpa.gate0)=0.65 rise=last from=$&tb to=$&tc
 meas tran zvs_v find vds at=$&t_on
 
 * detector read at the test pin: VDET, then VREP after the mux turns
@@ -152,7 +179,7 @@ let i_to = floor(tc/1e-12)
 set i_from = "$&i_from"
 set i_to = "$&i_to"
 let wave_vds = vds
-let wave_gate = v(xpa.gate)
+let wave_gate = v(xpa.gate0)
 let wave_out = v(rfout)
 set transient = "$curplot"
 linearize wave_vds wave_gate wave_out
@@ -172,6 +199,7 @@ setplot $transient
 
 print pout_dbm de_pct vpeak_v h2_dbc pdc_mw det_err_db
 print settle_db vds_max_v vgd_max_v vgate_lo_v vgate_hi_v zvs_v pae_pct
+print vgd0_max_v vgd1_max_v vgd2_max_v vgd3_max_v
 print h3_dbc h5_dbc pae_total_pct pdet_dbm bias_lag_ns drv_lag_ns
 .endc
 .end

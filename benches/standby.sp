@@ -5,7 +5,8 @@
 .param vdd=1.2 vdrain=0.8
 .include ../circuit/pa_core.spice
 
-Xpa rfin rfout test vdrain vdd12 0 drv_en bias_en det_en tm_on tm_sel pa_core
+Xpa rfin rfout test vdrain vdd12 0 drv_en0 drv_en1 drv_en2 drv_en3 bias_en0 bias_en1 bias_en2 bias_en3
++ det_en tm_on tm_sel pa_core
 
 * rails through their bond wires
 Vdd12_src vdd12_s 0 {vdd}
@@ -19,9 +20,16 @@ Ldrain     vdrain_r vdrain   0.5n
 Vrf rf_s 0 0
 Rrf rf_s rfin 50
 
-* every enable low, as pa_ctrl's reset leaves them with EN low and CLK stopped
-Vdrv_en  drv_en  0 pwl(0 0 1n 0)
-Vbias_en bias_en 0 pwl(0 0 1n 0)
+* every enable low, as pa_ctrl's reset leaves them with EN low and CLK stopped: every
+* slice's drive and bias enable, the detector and the test mux
+Vdrv_en0  drv_en0  0 pwl(0 0 1n 0)
+Vdrv_en1  drv_en1  0 pwl(0 0 1n 0)
+Vdrv_en2  drv_en2  0 pwl(0 0 1n 0)
+Vdrv_en3  drv_en3  0 pwl(0 0 1n 0)
+Vbias_en0 bias_en0 0 pwl(0 0 1n 0)
+Vbias_en1 bias_en1 0 pwl(0 0 1n 0)
+Vbias_en2 bias_en2 0 pwl(0 0 1n 0)
+Vbias_en3 bias_en3 0 pwl(0 0 1n 0)
 Vdet_en  det_en  0 pwl(0 0 1n 0)
 Vtm_on   tm_on   0 pwl(0 0 1n 0)
 Vtm_sel  tm_sel  0 pwl(0 0 1n 0)
@@ -48,6 +56,7 @@ let idrain_standby_ua = -idrain_a*1e6
 let i12_standby_ua = -i12_a*1e6
 let istandby_ua = idrain_standby_ua + i12_standby_ua
 
+* one print: a figure that failed to measure leaves every figure unprinted
 print istandby_ua idrain_standby_ua i12_standby_ua
 .endc
 .end

@@ -11,16 +11,17 @@
 .include ../circuit/switch.spice
 
 * on-resistance, vdon across
-Xon don gon 0 switch
+* every slice's gate together: the whole switch
+Xon don gon gon gon gon 0 switch
 Vgon gon 0 {vgon}
 Vdon don 0 {vdon}
 
 * output capacitance at the drain rail, gate held off
-Xcap dcap 0 0 switch
+Xcap dcap 0 0 0 0 0 switch
 Vdcap dcap 0 dc {vdrain} ac 1
 
 * off-state current at the gate's low level and 3.0 V on the drain
-Xoff doff goff 0 switch
+Xoff doff goff goff goff goff 0 switch
 Vgoff goff 0 {vgoff}
 Vdoff doff 0 3.0
 

@@ -1,6 +1,19 @@
-* vswr: anaverra whole circuit into a 3:1 load whose phase steps through eight values
+* vswr: anaverra whole circuit into a 3:1 load whose phase steps through eight values, then step changes
 * ---------------------------------------------------------------------------
 * vswr.sp  switch stress against load phase at one corner
+* ---------------------------------------------------------------------------
+* Every slice on (the full step) through the eight load phases; then, with the load held at
+* the last phase (315 degrees, where every corner's drain peaks), a PWR step down (slice 3's
+* drive and bias enables fall on one edge), a step up (both rise again) and an EN fall in
+* pa_ctrl's order at a 50 MHz control clock (every bias enable and slices 1..3's drive
+* enables fall together, DRV_EN0 and DET_EN one clock, 20 ns, later).
+* Figures (one print, so that a figure that fails to measure leaves every figure unprinted):
+*   vds_max_v: V(D,S) over the whole run; vgdK_max_v: V(D) - V(GATEK) over the whole run;
+*   vgd_max_v: the worst of the four; worst_phase_deg and idrain_worst_ma: the phase whose
+*   measured cycles peak highest and its drain current; load_err: the worst distance of the
+*   load's reflection as run from the one asked for; vds_phP_v, idrain_phP_ma: each phase's
+*   measured cycles; vds_dn_v, vgd_dn_v, vds_up_v, vgd_up_v, vds_off_v, vgd_off_v: the
+*   step down's, the step up's and the EN fall's own segment peaks (vgd: the worst slice)
 * ---------------------------------------------------------------------------
 .param vdd=1.2 vdrain=0.88
 .param fin=2.44e9
@@ -23,10 +36,18 @@
 .param tend1={tend0 + ncyc_seg*per} tend2={tend0 + 2*ncyc_seg*per} tend3={tend0 + 3*ncyc_seg*per}
 .param tend4={tend0 + 4*ncyc_seg*per} tend5={tend0 + 5*ncyc_seg*per} tend6={tend0 + 6*ncyc_seg*per}
 .param tend7={tend0 + 7*ncyc_seg*per}
-.csparam tstop={tend7}
+* the step segments at 315 degrees: slice 3 out at tdn, in again at tup; every bias enable
+* and slices 1..3's drive enables fall at toff, DRV_EN0 and DET_EN at toff + 20 ns
+.param tdn={tend7} tup={tdn + 20n} toff={tup + 25n} tdrv_off={toff + 20n} tstop={tdrv_off + 15n}
+.csparam tdn={tdn}
+.csparam tup={tup}
+.csparam toff={toff}
+.csparam tstop={tstop}
 .include ../circuit/pa_core.spice
 
-Xpa rfin rfout test vdrain vdd12 0 drv_en bias_en det_en tm_on tm_sel pa_core
+* slices 1..3: one net a slice for its drive and bias enables, so that both move on one edge
+Xpa rfin rfout test vdrain vdd12 0 drv_en0 en1 en2 en3 bias_en0 en1 en2 en3
++ det_en tm_on tm_sel pa_core
 
 * rails through their bond wires
 Vdd12_src vdd12_s 0 {vdd}
@@ -40,11 +61,15 @@ Ldrain     vdrain_r vdrain   0.5n
 Vrf rf_s 0 pulse(0 {vdd} 0 40p 40p {0.5/fin-40p} {1/fin})
 Rrf rf_s rfin 50
 
-* enables in pa_ctrl's order, no logic: DRV_EN and DET_EN at 1 ns, BIAS_EN 4 ns later;
-* test mode off
-Vdrv_en  drv_en  0 pwl(0 0 1n 0 1.2n {vdd})
-Vdet_en  det_en  0 pwl(0 0 1n 0 1.2n {vdd})
-Vbias_en bias_en 0 pwl(0 0 5n 0 5.2n {vdd})
+* enables in pa_ctrl's order, no logic: DRV_EN0 and DET_EN at 1 ns, BIAS_EN0 4 ns later
+* with slices 1..3's drive and bias enables; then the step segments; test mode off
+Vdrv_en0  drv_en0  0 pwl(0 0 1n 0 1.2n {vdd} {tdrv_off} {vdd} {tdrv_off+0.2n} 0)
+Vdet_en   det_en   0 pwl(0 0 1n 0 1.2n {vdd} {tdrv_off} {vdd} {tdrv_off+0.2n} 0)
+Vbias_en0 bias_en0 0 pwl(0 0 5n 0 5.2n {vdd} {toff} {vdd} {toff+0.2n} 0)
+Ven1      en1      0 pwl(0 0 5n 0 5.2n {vdd} {toff} {vdd} {toff+0.2n} 0)
+Ven2      en2      0 pwl(0 0 5n 0 5.2n {vdd} {toff} {vdd} {toff+0.2n} 0)
+Ven3      en3      0 pwl(0 0 5n 0 5.2n {vdd} {tdn} {vdd} {tdn+0.2n} 0 {tup} 0 {tup+0.2n} {vdd}
++ {toff} {vdd} {toff+0.2n} 0)
 Vtm_on   tm_on   0 0
 Vtm_sel  tm_sel  0 0
 
@@ -92,13 +117,15 @@ Von135 on135 0 pwl(0 0 {tend2} 0 {tend2+tsw} 1 {tend3} 1 {tend3+tsw} 0)
 Von180 on180 0 pwl(0 0 {tend3} 0 {tend3+tsw} 1 {tend4} 1 {tend4+tsw} 0)
 Von225 on225 0 pwl(0 0 {tend4} 0 {tend4+tsw} 1 {tend5} 1 {tend5+tsw} 0)
 Von270 on270 0 pwl(0 0 {tend5} 0 {tend5+tsw} 1 {tend6} 1 {tend6+tsw} 0)
+* 315 degrees from tend6 to the end of the run, through the step segments
 Von315 on315 0 pwl(0 0 {tend6} 0 {tend6+tsw} 1)
 
 * tester input
 Rtester test 0 1meg
 Ctester test 0 1p
 
-.save v(rfout) v(vdrain) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate) i(vdrain_src) i(vsense)
+.save v(rfout) v(vdrain) v(xpa.switch_d) v(xpa.switch_s) v(xpa.gate0) v(xpa.gate1) v(xpa.gate2) v(xpa.gate3)
++ i(vdrain_src) i(vsense)
 
 .control
 set num_threads=1
@@ -110,11 +137,39 @@ let tw = ncyc_meas*per
 * ph() answers in degrees or radians as the session's units say: scaled by the phase of j
 let deg_scale = 90/ph(j(1))
 
-* switch stress over the whole run, switching included, at the switch's own pins
+* switch stress over the whole run, load and step changes included, at the switch's own pins
 let vds = v(xpa.switch_d) - v(xpa.switch_s)
-let vgd = v(xpa.switch_d) - v(xpa.gate)
 meas tran vds_max_v max vds from=0 to=$&tstop
-meas tran vgd_max_v max vgd from=0 to=$&tstop
+let vgd0 = v(xpa.switch_d) - v(xpa.gate0)
+let vgd1 = v(xpa.switch_d) - v(xpa.gate1)
+let vgd2 = v(xpa.switch_d) - v(xpa.gate2)
+let vgd3 = v(xpa.switch_d) - v(xpa.gate3)
+meas tran vgd0_max_v max vgd0 from=0 to=$&tstop
+meas tran vgd1_max_v max vgd1 from=0 to=$&tstop
+meas tran vgd2_max_v max vgd2 from=0 to=$&tstop
+meas tran vgd3_max_v max vgd3 from=0 to=$&tstop
+let vgd_max_v = vgd0_max_v
+if vgd1_max_v > vgd_max_v
+  let vgd_max_v = vgd1_max_v
+end
+if vgd2_max_v > vgd_max_v
+  let vgd_max_v = vgd2_max_v
+end
+if vgd3_max_v > vgd_max_v
+  let vgd_max_v = vgd3_max_v
+end
+
+* the step segments' own peaks: V(D,S), and V(D,G) on the worst slice's gate
+let vgdw = vgd0
+let vgdw = vgdw + (vgd1 - vgdw)*(vgd1 gt vgdw)
+let vgdw = vgdw + (vgd2 - vgdw)*(vgd2 gt vgdw)
+let vgdw = vgdw + (vgd3 - vgdw)*(vgd3 gt vgdw)
+meas tran vds_dn_v max vds from=$&tdn to=$&tup
+meas tran vgd_dn_v max vgdw from=$&tdn to=$&tup
+meas tran vds_up_v max vds from=$&tup to=$&toff
+meas tran vgd_up_v max vgdw from=$&tup to=$&toff
+meas tran vds_off_v max vds from=$&toff to=$&tstop
+meas tran vgd_off_v max vgdw from=$&toff to=$&tstop
 
 * fundamentals of the load's voltage and current, for its reflection as run
 let vc = v(rfout)*cos(w1*time)
@@ -158,6 +213,8 @@ end
 
 * one print: a figure that failed to measure leaves every figure unprinted
 print vds_max_v vgd_max_v worst_phase_deg idrain_worst_ma load_err
++ vgd0_max_v vgd1_max_v vgd2_max_v vgd3_max_v
++ vds_dn_v vgd_dn_v vds_up_v vgd_up_v vds_off_v vgd_off_v
 + vds_ph0_v vds_ph45_v vds_ph90_v vds_ph135_v vds_ph180_v vds_ph225_v vds_ph270_v vds_ph315_v
 + idrain_ph0_ma idrain_ph45_ma idrain_ph90_ma idrain_ph135_ma idrain_ph180_ma idrain_ph225_ma
 + idrain_ph270_ma idrain_ph315_ma

@@ -4,7 +4,7 @@ anaverra design review
 
 The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11); the review of
-the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31. The table keeps each failing case, its severity, the fix and the run
+the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31, and the review of the power steps and their trim R32 to R38. The table keeps each failing case, its severity, the fix and the run
 that covers it. R1 to R11 give the figures of the first whole circuit (schematic: transistors, generated coil
 models, estimated wire loads); R12 to R18 give those of the core with the switch, drv_last and the detector
 drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches named, as in
@@ -194,13 +194,22 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
    * - R24
      - Equal power slices give steps of only 0.4 to 1.9 dB, since output depends on width only through Ron.
      - serious
-     - Not built yet: the power steps (weighted slices) are a later step of the plan.
-     - None yet.
+     - Weighted thermometer slices of 7, 3, 6 and 16 cells (cumulative 7/10/16/32). The transistors step far more
+       steeply than the relation (a small slice's Ron rises fast), so 4/7/13/32 spans 12.1 dB at tt; three weights
+       were tried (design failures, entry 33). Extracted core at tt: 3.72 / 5.93 / 8.23 / 10.37 dBm, steps 2.15 to
+       2.30 dB, span 6.66 dB.
+     - ``staircase`` at every corner: ``step_spacing_typ``, ``step_spacing_top_typ``, ``step_span_typ`` at tt and
+       ``step_spacing`` at every corner.
    * - R25
      - A shared replica bias with off slices' pull-downs on it drops vbias to about 0.45 V.
      - serious
-     - Not built yet, with the power steps.
-     - None yet.
+     - One bias branch a slice, each today's branch scaled with its replica, opened by its own bias enable: no
+       bias node is shared. The planned fix, one branch shared through a bias switch a slice, was built and failed:
+       the hv PMOS that the switch must be rectified the gate's RF and settled slice 3 too slowly (design failures,
+       entry 32). At the least step slice 0's vbias and gate mean move 0.25 and 0.26 mV from the full step's
+       (extracted, tt).
+     - ``least_step_vbias`` and ``least_step_gate`` (``bias_check`` at every corner); the planted fault
+       ``bias_slice_shared`` (slice 1's resistor on slice 0's vbias: 157.8 mV at tt).
    * - R26
      - Peak ceiling against the transients: the loss of drive added 0.36 to 0.39 V over pa's peak at ff_cold, and a
        3:1 load adds up to 0.55 V, against the 3.0 V rating.
@@ -213,8 +222,10 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
    * - R27
      - PWR synchronised bit by bit passes through a third step.
      - serious
-     - Not built yet: pa_ctrl has no PWR input until the power steps are built.
-     - None yet.
+     - pa_ctrl takes PWR only after two equal synchronised samples (the reset values do not count as one); a change
+       while enabled moves one slice a clock edge.
+     - ``logic_bench``: the cases 01-00-10 and 10-11-01 with the bits a clock apart; the planted fault
+       ``pwr_single_sample`` (PWR on one sample), caught by each order alone; the reset test covers PWR.
    * - R28
      - The plan's new rows against the CI budget: eight VSWR phases a corner and more steps would bring 133 to 165
        whole-circuit runs.
@@ -243,6 +254,57 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        drawn the other way, and keeps every capacitor. Coss at tt 1.4527 pF regrouped against 1.4567 pF flat.
      - ``tests/test_regroup.py`` (Coss of a small cell within 2% on both, a reversed finger, garbled and missing
        netlists); ``switch_rc`` on both netlists.
+   * - R32
+     - The trim retaken at each corner's own temperature and rails, while a part is trimmed once at test: an ff
+       part's held step judged nowhere.
+     - serious
+     - Not built here: the trim is the next step of the plan. The staircase prints every step at every corner at
+       its own rails (ss_hot: 7.19 / 4.26 / 1.50 / -0.98 dBm extracted), the figures the trim's threshold needs.
+     - ``staircase`` at every corner (printed steps); the trim's own bench is the next step.
+   * - R33
+     - A PWR step into a 3:1 load: a slice driven with its bias off for a clock, its gate near -0.5 V while the
+       others keep the drain at 2.73 V.
+     - serious
+     - Slices 1 to 3 change their drive and bias enables on the same clock edge (one flop each); slice 0 keeps
+       today's order. Today's EN fall, measured first on the committed core (ff_cold, 0.88 V, 315 degrees held,
+       BIAS_EN 20 ns before DRV_EN): V(D,G) 2.58 V with the gate at -0.47 V (2.44 to 2.60 V as the fall moves
+       over an RF cycle). As built, extracted, ff_cold: step down 2.75 / 2.45 V, step up 2.79 / 2.69 V (V(D,S) /
+       V(D,G), slice 3's gate), EN fall 2.75 / 2.40 V.
+     - ``vswr_vds`` and ``vswr_vgd`` (the worst slice gate) over the eight phases and the three segments at
+       315 degrees; ``step_vds`` and ``step_vgd`` over the staircase.
+   * - R34
+     - The planted fault "an off slice's bias left connected" aimed at a bench that runs only the full step.
+     - serious
+     - ``bias_check`` runs the least step and then the full step in one run and prints slice 0's vbias and gate
+       mean at both; the fault, as built on the sliced bias, draws slice 1's series resistor to slice 0's vbias.
+     - ``least_step_vbias`` and ``least_step_gate`` at every corner; ``bias_slice_shared`` (157.8 mV against
+       0.25 mV at tt, extracted).
+   * - R35
+     - The trim's window at ff_cold between two steps fits by luck.
+     - serious
+     - Not built here: the trim is the next step. The weights were chosen against tt's span and ff_cold's steps
+       together (entry 33): at ff_cold the steps are 1.47 to 1.84 dB (7.52 / 9.36 / 11.05 / 12.52 dBm, extracted).
+     - ``staircase`` at ff_cold (printed steps, ``step_spacing``); the trim's bench is the next step.
+   * - R36
+     - The planted logic fault passes a bits-a-clock-apart case taken in the direction of travel.
+     - minor
+     - The logic bench takes 01-00-10 (slice 1 must never turn off) and 10-11-01 (slice 3 must never turn on).
+     - ``logic_bench``; ``pwr_single_sample`` run against each order alone on a copy: each fails.
+   * - R37
+     - An open bias switch's far terminal swings -0.5 to 1.35 V: an lv device there is overstressed.
+     - minor
+     - No bias switch: with a branch a slice, the node nearest the gate with an lv device on it is each slice's
+       vbias, joined to the gate through the series resistor and held by its 2 pF share. The staircase prints it:
+       -0.044 V lowest and 0.96 V highest over every corner (extracted).
+     - ``staircase`` prints vbias1..3 lowest and highest.
+   * - R38
+     - Settling 30 ns after a PWR change is tighter than logic and bias allow; a taken step reset to 0 makes the
+       full-step benches climb.
+     - minor
+     - Settling is counted from the slice's last enable edge, with the deepest dip printed. While EN is low the
+       starting step follows the taken PWR, and EN acts only once PWR is taken, so every full-step bench starts at
+       the full step. Extracted: at most 11.6 ns (ss_cold), dips at most 0.61 dB.
+     - ``step_settle`` (at most 30 ns) at every corner; pa's ``settle``.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

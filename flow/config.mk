@@ -14,8 +14,9 @@ export CORNERS         = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# floorplan: about 600 um2 of cells; the stock grid's TopMetal straps need a
-# core over 54 um wide
+# floorplan: about 1770 um2 of cells routed with PWR's synchroniser and steps
+# (29% of the core); the stock grid's TopMetal straps need a core over 54 um
+# wide, so the core stays 80 um
 export DIE_AREA        = 0 0 120 120
 export CORE_AREA       = 20 20 100 100
 export PLACE_DENSITY   = 0.60

@@ -13,7 +13,7 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
 }
 
 # ports: a 4x buffer drives, the analog core's control inputs load
-set async_inputs [get_ports {rst_n en test_en test_sel}]
+set async_inputs [get_ports {rst_n en test_en test_sel pwr[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 

@@ -10,7 +10,7 @@ if { $::env(PERIOD) > 0 } {
   create_clock -name clk -period $::env(PERIOD) [get_ports clk]
   set_propagated_clock [get_clocks clk]
 }
-# reset, EN and the test inputs hold still; a stopped clock is a still input
+# reset, EN, PWR and the test inputs hold still; a stopped clock is a still input
 set_power_activity -input -density 0
 report_power -digits 6
 # design_power: internal, switching, leakage, total (W)

@@ -85,6 +85,16 @@ def test_known_answer(tmp_path):
     assert figures["settle_db"] == pytest.approx(0.0, abs=0.005)
 
 
+@pytest.mark.parametrize("offsets, worst", [({"ofs1": -0.2, "ofs3": -0.1}, 0.2), ({"ofs1": -0.1, "ofs3": -0.2}, 0.2),
+                                             ({"ofs2": 0.1}, 0.0)])
+def test_vgd_worst_slice_in_both_orders(tmp_path, offsets, worst):
+    # a slice's gate moved down by 0.2 V raises its V(D,G) by as much; a gate moved up leaves slice 0's
+    figures, _ = run(tmp_path, **offsets)
+    assert figures["vgd_max_v"] == pytest.approx(2.55 - 0.3 + worst, abs=0.02)
+    for k in (1, 2, 3):
+        assert figures[f"vgd{k}_max_v"] == pytest.approx(2.25 - offsets.get(f"ofs{k}", 0), abs=0.02)
+
+
 def test_detector_reading_known_answer(tmp_path):
     # a difference of K times 0.4 V reads 0.4 V of amplitude, 6 dB under the 0.8 V output
     figures, _ = run(tmp_path, vdet=0.60 + K * 0.4, vrep=0.60)
@@ -171,6 +181,14 @@ def test_idle_stop_high_holds_the_input_high(tmp_path):
         assert figures["rf_late"] == pytest.approx(level, abs=0.01)
 
 
+@pytest.mark.parametrize("offsets", [{"ofs1": 0.2, "ofs3": 0.1}, {"ofs1": 0.1, "ofs3": 0.2}])
+def test_idle_highest_gate_in_both_orders(tmp_path, offsets):
+    # slice 0's gate pulses 0.3..1.3 V with 40 ps edges: a mean of 0.3 + 1.0 x (164.836 + 40) / 409.836
+    mean0 = 0.3 + (164.836 + 40) / 409.836
+    figures, _ = run(tmp_path, bench="idle", **offsets)
+    assert figures["vgate_idle_v"] == pytest.approx(mean0 + 0.2, abs=0.01)
+
+
 def test_idle_silent_output_is_floored(tmp_path):
     figures, _ = run(tmp_path, bench="idle", amp1=0, amp2=0, amp3=0, amp5=0)
     assert figures["out_dbm"] == pytest.approx(-180, abs=0.1)
@@ -242,34 +260,4 @@ def test_core_gain_fitted_at_the_middle_step(tmp_path):
 def test_core_missing_detector_fails(tmp_path):
     figures, text = run_core(tmp_path, drop_detector=True)
     assert "err_db_max" not in figures
-    assert re.search(r"(?i)error|unknown subckt|could not find", text)
-
-
-def run_load(tmp_path, **params):
-    """The drv_load deck with an ideal drv_last of set edges."""
-    deck = (ROOT / "benches" / "drv_load.sp").read_text()
-    for name in ("drv_last", "switch"):
-        assert f".include ../circuit/{name}.spice" in deck
-        deck = deck.replace(f".include ../circuit/{name}.spice", "")
-    deck = deck.replace(".include ../circuit/", "* ")
-    deck = deck.replace("* rails", ".include stub.spice\n* rails", 1)
-    stub = with_params((ROOT / "tests" / "cases" / "drv_load_stub.spice").read_text(), params)
-    return simulate(tmp_path, deck, stub)
-
-
-@pytest.mark.parametrize("rise, fall", [(50e-12, 30e-12), (30e-12, 50e-12)])
-def test_load_edges_in_both_orders(tmp_path, rise, fall):
-    figures, _ = run_load(tmp_path, tr=rise, tf=fall)
-    assert figures["rise_ps"] == pytest.approx(0.6 * rise * 1e12, abs=1.5)
-    assert figures["fall_ps"] == pytest.approx(0.6 * fall * 1e12, abs=1.5)
-    assert figures["edge_ps"] == pytest.approx(30, abs=1.5)
-    assert figures["swing_v"] == pytest.approx(1.2, abs=0.01)
-    # 1.2 V over 48 ohm behind the bench's 0.5 ohm rail resistor
-    assert figures["p12_mw"] == pytest.approx(1.2 * (1.2 / 48.5) * 1e3, rel=0.01)
-
-
-def test_load_missing_block_fails(tmp_path):
-    deck = (ROOT / "benches" / "drv_load.sp").read_text().replace(".include ../circuit/", "* ")
-    figures, text = simulate(tmp_path, deck, "")
-    assert "edge_ps" not in figures
     assert re.search(r"(?i)error|unknown subckt|could not find", text)

@@ -19,6 +19,8 @@ TOOL = ROOT / "tools" / "regroup.py"
 CASES = ROOT / "tests" / "cases"
 FLAT = CASES / "regroup_flat.spice"
 SCHEMATIC = CASES / "regroup_schematic.spice"
+SLICED_FLAT = CASES / "regroup_sliced_flat.spice"
+SLICED = CASES / "regroup_sliced_schematic.spice"
 
 
 def instances(text):
@@ -109,12 +111,14 @@ def test_tool_writes_the_netlist(tmp_path):
     assert sorted(instances(out.read_text())) == ["XA", "XB"]
 
 
-def assert_refused(tmp_path, text, message):
-    """The tool run on a netlist of the given text fails with the message and writes nothing."""
+def assert_refused(tmp_path, text, *messages, schematic=SCHEMATIC):
+    """The tool run on a netlist of the given text fails with the messages and writes nothing."""
     flat = tmp_path / "flat.spice"
     flat.write_text(text)
-    done, out = run_tool(tmp_path, flat)
-    assert done.returncode != 0 and message in done.stderr, done.stderr
+    done, out = run_tool(tmp_path, flat, schematic)
+    assert done.returncode != 0, done.stderr
+    for message in messages:
+        assert message in done.stderr, done.stderr
     assert not out.exists()
 
 
@@ -133,14 +137,65 @@ def test_truncated_netlist_fails(tmp_path):
 
 
 def test_fingers_short_of_the_schematic_fail(tmp_path):
-    assert_refused(tmp_path, re.sub(r"(?m)^X19 .*\n", "", FLAT.read_text()), "XB takes 10 fingers")
+    assert_refused(tmp_path, re.sub(r"(?m)^X19 .*\n", "", FLAT.read_text()),
+                   "XA, XB take 20 fingers", "the extracted netlist has 19")
 
 
 def test_fingers_left_over_fail(tmp_path):
     extra = FLAT.read_text().replace(
         "C0 D G", "X20 D G S S sg13_hv_nmos ad=1p pd=9u as=1p ps=9u w=9u l=0.45u pre_layout=0\nC0 D G")
-    assert_refused(tmp_path, extra, "1 extracted fingers fit no schematic instance")
+    assert_refused(tmp_path, extra, "XA, XB take 20 fingers", "the extracted netlist has 21")
 
 
 def test_finger_of_another_width_fails(tmp_path):
-    assert_refused(tmp_path, re.sub(r"(?m)^(X5 .*)w=9u", r"\1w=10u", FLAT.read_text()), "fit")
+    assert_refused(tmp_path, re.sub(r"(?m)^(X5 .*)w=9u", r"\1w=10u", FLAT.read_text()),
+                   "1 extracted fingers fit no schematic instance", "finger w=10u", "has 19")
+
+
+# sliced gates: each slice's cells take the fingers on their own gate net only
+
+
+def test_sliced_fingers_go_to_their_own_gate():
+    found = instances(regroup.regroup(SLICED_FLAT, SLICED))
+    assert sorted(found) == ["XA", "XB", "XC"]
+    assert [found[name][0] for name in ("XA", "XB", "XC")] == [
+        ["D", "G0", "S", "S"], ["D", "G0", "S", "S"], ["D", "G1", "S", "S"]]
+    # G0's fingers in the netlist's order: X0 X2 X3 X5 to XA, X7 X8 X10 X11 to XB
+    _, xa = found["XA"]
+    assert xa["ng"] == 4 and xa["w"] == pytest.approx(36e-6)
+    assert xa["ad"] == pytest.approx(6.90e-12, rel=1e-6)
+    assert xa["as"] == pytest.approx(12.24e-12, rel=1e-6)
+    assert xa["pd"] == pytest.approx(37.52e-6, rel=1e-6)
+    assert xa["ps"] == pytest.approx(74.72e-6, rel=1e-6)
+    assert found["XB"][1]["ad"] == pytest.approx(7.16e-12, rel=1e-6)
+    # G1's: X1 X4 X6 X9, X6 reversed (its drain area counts to the source)
+    _, xc = found["XC"]
+    assert xc["ad"] == pytest.approx(6.24e-12, rel=1e-6)
+    assert xc["as"] == pytest.approx(11.68e-12, rel=1e-6)
+    assert xc["pd"] == pytest.approx(33.14e-6, rel=1e-6)
+    assert xc["ps"] == pytest.approx(68.04e-6, rel=1e-6)
+
+
+def test_sliced_areas_and_capacitors_kept():
+    text = regroup.regroup(SLICED_FLAT, SLICED)
+    flat = [line for line in SLICED_FLAT.read_text().splitlines() if line.startswith("X")]
+    total = sum(float(word.split("=")[1].rstrip("p")) for line in flat for word in line.split()
+                if word.startswith(("ad=", "as=")))
+    found = instances(text)
+    assert sum(params["ad"] + params["as"] for _, params in found.values()) == pytest.approx(total * 1e-12)
+    for line in ("C0 D G0 0.09p", "C1 D G1 0.05p", "C2 G0 G1 0.01p", "C3 D S 0.13p"):
+        assert line in text
+    assert re.search(r"(?m)^\.subckt sliced D G0 G1 S$", text)
+
+
+def test_finger_on_the_other_slice_fails(tmp_path):
+    # one of G0's fingers drawn on G1: the totals agree, the slices do not
+    moved = re.sub(r"(?m)^X11 D G0 ", "X11 D G1 ", SLICED_FLAT.read_text())
+    assert_refused(tmp_path, moved, "XA, XB take 8 fingers", "gate G0", "has 7",
+                   "XC takes 4 fingers", "gate G1", "has 5", schematic=SLICED)
+
+
+def test_finger_on_an_unknown_net_fails(tmp_path):
+    # a gate that the extraction could not name after the schematic (an open gate drop)
+    stray = re.sub(r"(?m)^X4 D G1 ", "X4 D a_12_34# ", SLICED_FLAT.read_text())
+    assert_refused(tmp_path, stray, "X4 has its gate on net 'a_12_34#'", "does not have", schematic=SLICED)

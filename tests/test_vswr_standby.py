@@ -39,8 +39,14 @@ def test_vswr_known_answer(tmp_path):
     # the segment-3 spike comes before the measured cycles: it sets the run's peak alone
     assert figures["vds_ph135_v"] == pytest.approx(2.3, abs=0.002)
     assert figures["vds_max_v"] == pytest.approx(2.9, abs=0.002)
-    # drain 0.05 V over VSS plus 2.9 V, gate at 0.3 V
+    # drain 0.05 V over VSS plus 2.9 V, every gate at 0.3 V
     assert figures["vgd_max_v"] == pytest.approx(2.95 - 0.3, abs=0.002)
+    for k in range(4):
+        assert figures[f"vgd{k}_max_v"] == pytest.approx(2.95 - 0.3, abs=0.002)
+    # the step segments at 315 degrees: their own drain peaks, every gate at 0.3 V
+    for name, peak in (("dn", 2.55), ("up", 2.45), ("off", 2.35)):
+        assert figures[f"vds_{name}_v"] == pytest.approx(peak, abs=0.002)
+        assert figures[f"vgd_{name}_v"] == pytest.approx(peak + 0.05 - 0.3, abs=0.002)
     assert figures["worst_phase_deg"] == 315
     assert figures["idrain_worst_ma"] == pytest.approx(17, abs=0.01)
     # the bench's own load reflects 0.5 at each segment's phase
@@ -58,6 +64,38 @@ def test_vswr_worst_phase_in_both_orders(tmp_path, peaks, worst):
     assert figures["vds_max_v"] == pytest.approx(max(peaks), abs=0.002)
 
 
+@pytest.mark.parametrize("offsets, worst", [({"ofs1": -0.2, "ofs3": -0.1}, 1), ({"ofs1": -0.1, "ofs3": -0.2}, 3)])
+def test_vswr_vgd_worst_slice_in_both_orders(tmp_path, offsets, worst):
+    # a gate 0.2 V lower reads 0.2 V more across drain and gate, over the whole run
+    figures, _ = run_vswr(tmp_path, **offsets)
+    for k in (1, 2, 3):
+        assert figures[f"vgd{k}_max_v"] == pytest.approx(2.65 - offsets.get(f"ofs{k}", 0), abs=0.002)
+    assert figures["vgd_max_v"] == pytest.approx(figures[f"vgd{worst}_max_v"], abs=1e-6)
+    assert figures["vgd_max_v"] == pytest.approx(2.85, abs=0.002)
+
+
+@pytest.mark.parametrize("dips", [{"dn3": 0.4, "up1": 0.3, "dn1": 0.1}, {"dn1": 0.4, "up3": 0.3, "dn3": 0.1}])
+def test_vswr_step_segments_read_their_worst_gate(tmp_path, dips):
+    # a gate pulled down through one step segment only: that segment's V(D,G) on its worst slice
+    figures, _ = run_vswr(tmp_path, kick=0, **dips)
+    dn = max(dips.get(f"dn{k}", 0) for k in (1, 2, 3))
+    up = max(dips.get(f"up{k}", 0) for k in (1, 2, 3))
+    assert figures["vgd_dn_v"] == pytest.approx(2.55 + 0.05 - 0.3 + dn, abs=0.002)
+    assert figures["vgd_up_v"] == pytest.approx(2.45 + 0.05 - 0.3 + up, abs=0.002)
+    assert figures["vgd_off_v"] == pytest.approx(2.35 + 0.05 - 0.3, abs=0.002)
+    # the step down's 0.4 V dip is the run's worst drain-gate voltage: 2.6 + 0.4 - 0.3
+    assert figures["vgd_max_v"] == pytest.approx(2.7, abs=0.002)
+
+
+@pytest.mark.parametrize("segment", ["pkdn", "pkup", "pkoff"])
+def test_vswr_step_segment_peak_sets_the_run(tmp_path, segment):
+    # a 3.1 V drain in one step segment: the run's peak, while the 315 degree phase keeps its own
+    figures, _ = run_vswr(tmp_path, kick=0, **{segment: 3.1})
+    assert figures["vds_max_v"] == pytest.approx(3.1, abs=0.002)
+    assert figures[f"vds_{segment[2:]}_v"] == pytest.approx(3.1, abs=0.002)
+    assert figures["vds_ph315_v"] == pytest.approx(2.7, abs=0.002)
+
+
 def test_vswr_load_reflection(tmp_path):
     # 2:1 (|gamma| 1/3) reads as right as 3:1; an L-arm twice too large reads wrong
     figures, _ = run_vswr(tmp_path, edit=lambda deck: with_params(deck, {"gmag": 1 / 3}))
@@ -67,25 +105,39 @@ def test_vswr_load_reflection(tmp_path):
     assert figures["load_err"] > 0.1
 
 
+ENABLES = ["drv_en0", "det_en", "bias_en0", "en1", "en2", "en3"]
+
+
 def test_vswr_enable_order(tmp_path):
-    # DRV_EN and DET_EN through mid-rail at 1.1 ns, BIAS_EN 4 ns later
+    # DRV_EN0 and DET_EN through mid-rail at 1.1 ns; BIAS_EN0 and slices 1..3 4 ns later; slice 3
+    # out at the end of the eighth phase and in again 20 ns later; every bias enable and
+    # slices 1..3 out 25 ns after that, DRV_EN0 and DET_EN 20 ns later still
     def edit(deck):
-        deck = deck.replace(".save v(rfout)", ".save v(drv_en) v(det_en) v(bias_en) v(rfout)")
-        return deck.replace("print vds_max_v", "meas tran t_drv when v(drv_en)=0.6 rise=1\n"
-                            "meas tran t_det when v(det_en)=0.6 rise=1\n"
-                            "meas tran t_bias when v(bias_en)=0.6 rise=1\nprint t_drv t_det t_bias vds_max_v")
+        deck = deck.replace(".save v(rfout)", ".save " + " ".join(f"v({n})" for n in ENABLES) + " v(rfout)")
+        meas = "\n".join(f"meas tran r_{n} when v({n})=0.6 rise=1\nmeas tran f_{n} when v({n})=0.6 fall=last"
+                         for n in ENABLES)
+        meas += "\nmeas tran f1_en3 when v(en3)=0.6 fall=1\nmeas tran r2_en3 when v(en3)=0.6 rise=2"
+        names = " ".join(f"r_{n} f_{n}" for n in ENABLES)
+        return deck.replace("print vds_max_v", f"{meas}\nprint {names} f1_en3 r2_en3 vds_max_v")
     figures, _ = run_vswr(tmp_path, edit=edit)
-    assert figures["t_drv"] == pytest.approx(1.1e-9, abs=1e-12)
-    assert figures["t_det"] == pytest.approx(1.1e-9, abs=1e-12)
-    assert figures["t_bias"] - figures["t_drv"] == pytest.approx(4e-9, abs=1e-12)
+    tend7 = (76 + 7 * 28) / 2.44e9
+    for name in ("drv_en0", "det_en"):
+        assert figures[f"r_{name}"] == pytest.approx(1.1e-9, abs=1e-12)
+        assert figures[f"f_{name}"] == pytest.approx(tend7 + 65.1e-9, abs=1e-12)
+    for name in ("bias_en0", "en1", "en2", "en3"):
+        assert figures[f"r_{name}"] == pytest.approx(5.1e-9, abs=1e-12)
+        assert figures[f"f_{name}"] == pytest.approx(tend7 + 45.1e-9, abs=1e-12)
+    assert figures["f1_en3"] == pytest.approx(tend7 + 0.1e-9, abs=1e-12)
+    assert figures["r2_en3"] == pytest.approx(tend7 + 20.1e-9, abs=1e-12)
 
 
-@pytest.mark.parametrize("drop", ["Vgate gate VSS 0.3", "Vsource switch_s VSS 0.05"])
+@pytest.mark.parametrize("drop", ["Vgate gate0 VSS 0.3", "Bgate3 gate3 VSS", "Vsource switch_s VSS 0.05"])
 def test_vswr_missing_node_fails(tmp_path, drop):
-    # a stand-in without the switch's gate or source: no figure is printed
-    stub = VSWR_STUB.read_text()
-    assert drop in stub
-    figures, text = run_vswr(tmp_path, stub=stub.replace(drop, ""))
+    # a stand-in without a slice's gate or the switch's source: no figure is printed
+    lines = VSWR_STUB.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(drop)]
+    assert len(kept) == len(lines) - 1
+    figures, text = run_vswr(tmp_path, stub="\n".join(kept) + "\n")
     assert not figures
     assert re.search(r"(?i)error|not available", text)
 
@@ -106,7 +158,7 @@ def test_standby_known_answer_both_rails(tmp_path, drain_r, rail_r):
 
 def test_standby_inputs_held_low(tmp_path):
     # every enable and the RF input at most 0 over the whole run
-    names = ["drv_en", "bias_en", "det_en", "tm_on", "tm_sel", "rfin"]
+    names = [f"drv_en{k}" for k in range(4)] + [f"bias_en{k}" for k in range(4)] + ["det_en", "tm_on", "tm_sel", "rfin"]
 
     def edit(deck):
         deck = deck.replace(".save i(vdrain_src)", ".save " + " ".join(f"v({n})" for n in names) + " i(vdrain_src)")

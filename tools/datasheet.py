@@ -645,7 +645,7 @@ def floor_block(values, runs, commit):
     return banner(commit) + "\n" + table(["corner", "floor, mV", "floor, dBm", "from"], rows)
 
 
-TIMING = [("Gate bias settled after BIAS_EN", "bias_check.settle_ns"),
+TIMING = [("Gate bias settled after the enable, worst slice", "bias_check.settle_ns"),
           ("Detector started after DET_EN, no RF", "det_transfer.start_ns"),
           ("TEST settled after TM_SEL changes", "mux_check.settle_ns"),
           ("BIAS_EN after DRV_EN, 250 MHz control clock", "pa.bias_lag_ns"),

@@ -5,10 +5,15 @@
 """Regroup Magic's one-instance-a-finger netlist into the schematic's multi-finger instances.
 
 Each schematic MOS instance takes as many extracted fingers as its ng, from the fingers with
-the same model, length, finger width, gate, bulk and drain/source nets. A finger drawn the other
-way round (its drain on the schematic's source net) gives its drain area and perimeter to the
-instance's source. Every other line of the extracted netlist (capacitors, resistors, MIMs, shorted
-dummies) is kept as it is.
+the same model, length, finger width, gate, bulk and drain/source nets: a switch slice's cells
+take only the fingers on their own gate net (G0..G3), a driver slice's devices only those on
+their slice's nets (ENk, midk, nstk, OUTk). The extracted netlist carries the schematic's net
+names (signoff extract matches it first). A finger on a net the schematic does not have, or a
+group of fingers whose count differs from the ng of the schematic instances they fit, stops
+the regrouping with the nets and counts named: no finger is moved to another net. A finger
+drawn the other way round (its drain on the schematic's source net) gives its drain area and
+perimeter to the instance's source. Every other line of the extracted netlist (capacitors,
+resistors, MIMs, shorted dummies) is kept as it is.
 
 Usage: regroup.py EXTRACTED SCHEMATIC OUT
 """
@@ -104,6 +109,20 @@ def key(device, finger_width):
             device["g"], device["b"], frozenset((device["d"], device["s"])))
 
 
+def nets_of(line):
+    """The nets of an element line of the schematic: every word after the name up to the
+    first parameter, but the last (model or subcircuit) for X lines and the value for others."""
+    words = [word for word in line.split()[1:] if "=" not in word]
+    return words[:-1]
+
+
+def describe(group):
+    """A fingers' group key in words."""
+    model, l_nm, w_nm, gate, bulk, pair = group
+    ends = "/".join(sorted(pair)) if len(pair) == 2 else next(iter(pair))
+    return f"{model} l={l_nm / 1000:g}u finger w={w_nm / 1000:g}u, gate {gate}, drain/source {ends}, bulk {bulk}"
+
+
 def regroup(extracted_path, schematic_path):
     """The regrouped netlist's text."""
     name, ports, body = subcircuit(extracted_path)
@@ -113,6 +132,13 @@ def regroup(extracted_path, schematic_path):
 
     instances = [device for number, line in schematic_body
                  if (device := mos(number, line, schematic_path)) is not None]
+    if not instances:
+        raise RegroupError(f"{schematic_path}: no MOS instance to regroup into")
+    known = set(schematic_ports) | {"0"}
+    for number, line in schematic_body:
+        if not line.startswith("."):
+            known.update(nets_of(line))
+
     fingers, kept = {}, []
     for number, line in body:
         device = mos(number, line, extracted_path)
@@ -120,19 +146,43 @@ def regroup(extracted_path, schematic_path):
             if not re.match(r"^[xXcCrR]\S*\s", line):
                 raise RegroupError(f"{extracted_path}:{number}: unexpected line '{line}'")
             kept.append(line)
-        elif device["ng"] != 1:
+            continue
+        if device["ng"] != 1:
             raise RegroupError(f"{device['where']}: an extracted finger has ng={device['ng']}")
-        elif device["d"] == device["s"]:
+        for terminal, label in (("g", "gate"), ("d", "drain"), ("s", "source"), ("b", "bulk")):
+            if device[terminal] not in known:
+                raise RegroupError(f"{device['where']}: finger {device['name']} has its {label} on net "
+                                   f"'{device[terminal]}', which {schematic_path} does not have; "
+                                   f"the layout does not match the schematic there")
+        if device["d"] == device["s"]:
             kept.append(line)            # shorted dummy: kept for its junctions
         else:
             fingers.setdefault(key(device, device["w"]), []).append(device)
 
+    # every group of fingers must hold exactly what the schematic instances of its nets take
+    wanted = {}
+    for instance in instances:
+        wanted.setdefault(key(instance, instance["w"] / instance["ng"]), []).append(instance)
+    wrong = []
+    for group in sorted(set(wanted) | set(fingers), key=describe):
+        need = sum(instance["ng"] for instance in wanted.get(group, []))
+        have = len(fingers.get(group, []))
+        if need == have:
+            continue
+        if not need:
+            wrong.append(f"{have} extracted fingers fit no schematic instance ({describe(group)}), "
+                         f"the first at {fingers[group][0]['where']}")
+        else:
+            names = ", ".join(instance["name"] for instance in wanted[group])
+            verb = "takes" if len(wanted[group]) == 1 else "take"
+            wrong.append(f"{wanted[group][0]['where']}: {names} {verb} {need} fingers ({describe(group)}), "
+                         f"the extracted netlist has {have}")
+    if wrong:
+        raise RegroupError("the fingers do not match the schematic's instances:\n  " + "\n  ".join(wrong))
+
     regrouped = []
     for instance in instances:
-        pool = fingers.get(key(instance, instance["w"] / instance["ng"]), [])
-        if len(pool) < instance["ng"]:
-            raise RegroupError(f"{instance['where']}: {instance['name']} takes {instance['ng']} fingers, "
-                               f"the extracted netlist has {len(pool)} left that fit it")
+        pool = fingers[key(instance, instance["w"] / instance["ng"])]
         taken, pool[:] = pool[:instance["ng"]], pool[instance["ng"]:]
         sums = dict.fromkeys(AREAS, 0.0)
         for finger in taken:
@@ -145,13 +195,6 @@ def regroup(extracted_path, schematic_path):
         regrouped.append(f"{instance['name']} {instance['d']} {instance['g']} {instance['s']} {instance['b']} "
                          f"{instance['model']} w={spice(instance['w'])} l={spice(instance['l'])} "
                          f"ng={instance['ng']} {areas} pre_layout=0")
-
-    left = [finger for pool in fingers.values() for finger in pool]
-    if left:
-        raise RegroupError(f"{len(left)} extracted fingers fit no schematic instance, the first at "
-                           f"{left[0]['where']}")
-    if not instances:
-        raise RegroupError(f"{schematic_path}: no MOS instance to regroup into")
 
     return "\n".join([f"* {name}, extracted by Magic and regrouped into drawn instances (tools/regroup.py)",
                       f".subckt {name} {' '.join(ports)}", *regrouped, *kept, f".ends {name}", ""])

@@ -1,0 +1,207 @@
+# ---------------------------------------------------------------------------
+# test_staircase.py  staircase bench measurements on an ideal stand-in, pa_ctrl through d_cosim
+# ---------------------------------------------------------------------------
+import math
+import re
+
+import pytest
+
+from conftest import ROOT
+from test_pa_bench import pa_ctrl_image, simulate, with_params
+
+STUB = ROOT / "tests" / "cases" / "pa_core_staircase_stub.spice"
+PER = 1 / 2.44e9
+# 0.1 dB either way, as amplitude ratios
+OVER = 10 ** (0.1 / 20) - 1
+UNDER = 1 - 10 ** (-0.1 / 20)
+# pa_ctrl's enable edges after each PWR change at 250 MHz: tpin + 18 ns, plus the bridge's
+# 100 ps to mid-rail
+EDGES = [66.1e-9 + k * 60e-9 + 18.1e-9 for k in range(6)]
+
+
+def deck_text(edit=None):
+    deck = (ROOT / "benches" / "staircase.sp").read_text()
+    assert ".include ../circuit/pa_core.spice" in deck
+    deck = deck.replace(".include ../circuit/pa_core.spice", ".include stub.spice")
+    return edit(deck) if edit else deck
+
+
+def run(tmp_path, edit=None, stub=None, **params):
+    """The staircase deck on the stand-in, pa_ctrl through d_cosim from the project's build."""
+    pa_ctrl_image()
+    deck = deck_text(edit).replace("$ROOT", str(ROOT))
+    text = STUB.read_text() if stub is None else stub
+    return simulate(tmp_path, deck, with_params(text, params))
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / 100 / 1e-3)
+
+
+def levels(amp0=0.2, amp1=0.1, amp2=0.2, amp3=0.5):
+    """Output amplitude at steps 0..3."""
+    return [amp0, amp0 + amp1, amp0 + amp1 + amp2, amp0 + amp1 + amp2 + amp3]
+
+
+def rail_mw(volts, g):
+    # a conductance g behind the bench's 0.5 ohm bond wire
+    v = volts / (1 + 0.5 * g)
+    return v * v * g * 1e3
+
+
+def test_known_answer(tmp_path):
+    figures, _ = run(tmp_path)
+    amp = levels()
+    for step in range(4):
+        assert figures[f"pout_s{step}_dbm"] == pytest.approx(dbm(amp[step]), abs=0.02)
+    for step in (1, 2, 3):
+        assert figures[f"pout_up_s{step}_dbm"] == pytest.approx(dbm(amp[step]), abs=0.02)
+    gd = [0.004, 0.002, 0.004, 0.01]
+    g12 = [0.001, 0.0005, 0.001, 0.002]
+    for step in range(4):
+        drain = rail_mw(0.8, sum(gd[:step + 1]))
+        rail = rail_mw(1.2, sum(g12[:step + 1]))
+        assert figures[f"pdrain_s{step}_mw"] == pytest.approx(drain, rel=0.005)
+        assert figures[f"p12_s{step}_mw"] == pytest.approx(rail, rel=0.005)
+        assert figures[f"pdc_s{step}_mw"] == pytest.approx(drain + rail, rel=0.005)
+        pout_mw = amp[step] ** 2 / 100 * 1e3
+        assert figures[f"de_s{step}_pct"] == pytest.approx(100 * pout_mw / drain, rel=0.005)
+    assert figures["step32_db"] == pytest.approx(20 * math.log10(1.0 / 0.5), abs=0.02)
+    assert figures["step21_db"] == pytest.approx(20 * math.log10(0.5 / 0.3), abs=0.02)
+    assert figures["step10_db"] == pytest.approx(20 * math.log10(0.3 / 0.2), abs=0.02)
+    assert figures["span_db"] == pytest.approx(20 * math.log10(1.0 / 0.2), abs=0.02)
+    # drain 0.05 V over VSS plus its 2.5 V peak, every gate at 0.3 V
+    assert figures["vds_max_v"] == pytest.approx(2.5, abs=0.01)
+    for k in range(4):
+        assert figures[f"vgd{k}_max_v"] == pytest.approx(2.25, abs=0.01)
+    assert figures["vgd_max_v"] == pytest.approx(2.25, abs=0.01)
+    for k, (low, high) in enumerate([(-0.2, 1.0), (-0.3, 1.1), (-0.4, 1.2)], start=1):
+        assert figures[f"vbias{k}_lo_v"] == pytest.approx(low, abs=0.005)
+        assert figures[f"vbias{k}_hi_v"] == pytest.approx(high, abs=0.005)
+    # a first-order lag never dips under the lower step
+    assert figures["dip_db"] == pytest.approx(0, abs=0.002)
+    # pa_ctrl brings the full step in at the 24.1 ns clock edge, through mid-rail 0.1 ns later
+    assert figures["ton_ns"] == pytest.approx(24.2, abs=0.02)
+
+
+@pytest.mark.parametrize("amps, least, greatest", [
+    ((0.2, 0.1, 0.2, 0.5), "step10_db", "step32_db"),
+    ((0.1, 0.1, 0.15, 0.15), "step32_db", "step10_db"),
+    ((0.2, 0.05, 0.35, 0.4), "step10_db", "step21_db"),
+])
+def test_spacing_least_and_greatest_in_both_orders(tmp_path, amps, least, greatest):
+    figures, _ = run(tmp_path, **dict(zip(("amp0", "amp1", "amp2", "amp3"), amps)))
+    amp = levels(*amps)
+    spacing = {"step32_db": 20 * math.log10(amp[3] / amp[2]), "step21_db": 20 * math.log10(amp[2] / amp[1]),
+               "step10_db": 20 * math.log10(amp[1] / amp[0])}
+    assert figures["step_min_db"] == pytest.approx(spacing[least], abs=0.02)
+    assert figures["step_max_db"] == pytest.approx(spacing[greatest], abs=0.02)
+    assert figures["span_db"] == pytest.approx(20 * math.log10(amp[3] / amp[0]), abs=0.02)
+
+
+def test_step_the_wrong_way_reads_negative(tmp_path):
+    # slice 3 taking output away: step 3 under step 2
+    figures, _ = run(tmp_path, amp3=-0.2)
+    assert figures["step32_db"] == pytest.approx(20 * math.log10(0.3 / 0.5), abs=0.02)
+    assert figures["step_min_db"] == pytest.approx(figures["step32_db"], abs=1e-6)
+
+
+def test_up_pass_read_apart_from_the_down_pass(tmp_path):
+    # 2 dB more output from 250 ns on, between the down pass's last window and the up pass
+    figures, _ = run(tmp_path, gain=10 ** (2 / 20))
+    amp = levels()
+    for step in range(4):
+        assert figures[f"pout_s{step}_dbm"] == pytest.approx(dbm(amp[step]), abs=0.02)
+    for step in (1, 2, 3):
+        assert figures[f"pout_up_s{step}_dbm"] == pytest.approx(dbm(amp[step]) + 2, abs=0.02)
+
+
+def settle_ns(tau, before, after):
+    """Time for a first-order lag of one slice's share to come within 0.1 dB of the new output."""
+    band = (after * UNDER) if after > before else (after * OVER)
+    return tau * math.log(abs(after - before) / band) * 1e9
+
+
+@pytest.mark.parametrize("tau1, tau3, worst", [(3e-9, 1e-9, "settle_d0_ns"), (1e-9, 3e-9, "settle_d2_ns")])
+def test_settling_worst_in_both_orders(tmp_path, tau1, tau3, worst):
+    figures, _ = run(tmp_path, tau1=tau1, tau3=tau3)
+    amp = levels()
+    expected = {"settle_d2_ns": settle_ns(tau3, amp[3], amp[2]), "settle_d1_ns": settle_ns(1e-9, amp[2], amp[1]),
+                "settle_d0_ns": settle_ns(tau1, amp[1], amp[0]), "settle_u1_ns": settle_ns(tau1, amp[0], amp[1]),
+                "settle_u2_ns": settle_ns(1e-9, amp[1], amp[2]), "settle_u3_ns": settle_ns(tau3, amp[2], amp[3])}
+    # one-cycle readings: within half a cycle and the enable's ramp of the continuous answer
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.35), name
+    assert figures["settle_ns"] == pytest.approx(figures[worst], abs=1e-6)
+    assert figures["settle_ns"] == pytest.approx(max(figures[name] for name in expected), abs=1e-6)
+
+
+@pytest.mark.parametrize("depth_a, depth_b", [(0.2, 0.1), (0.1, 0.2)])
+def test_dip_worst_in_both_orders(tmp_path, depth_a, depth_b):
+    # two-cycle dips after the change down to 2 (at 100 ns) and after the change down to 0 (at 215 ns)
+    figures, _ = run(tmp_path, ddipA=depth_a, ddipB=depth_b)
+    assert figures["dip_d2_db"] == pytest.approx(-20 * math.log10(1 - depth_a), abs=0.02)
+    assert figures["dip_d0_db"] == pytest.approx(-20 * math.log10(1 - depth_b), abs=0.02)
+    assert figures["dip_db"] == pytest.approx(-20 * math.log10(0.8), abs=0.02)
+    for name in ("dip_d1_db", "dip_u1_db", "dip_u2_db", "dip_u3_db"):
+        assert figures[name] == pytest.approx(0, abs=0.002)
+    # a dip is an excursion of more than 0.1 dB: settling ends after the dip's cycles
+    last_cycle_end = math.ceil((100e-9 + 2 * PER) / PER) * PER
+    assert figures["settle_d2_ns"] == pytest.approx((last_cycle_end - EDGES[0]) * 1e9, abs=0.5)
+
+
+@pytest.mark.parametrize("offsets, worst", [({"ofs1": -0.2, "ofs3": -0.1}, 1), ({"ofs1": -0.1, "ofs3": -0.2}, 3)])
+def test_vgd_worst_slice_in_both_orders(tmp_path, offsets, worst):
+    figures, _ = run(tmp_path, **offsets)
+    for k in (1, 2, 3):
+        assert figures[f"vgd{k}_max_v"] == pytest.approx(2.25 - offsets.get(f"ofs{k}", 0), abs=0.01)
+    assert figures["vgd_max_v"] == pytest.approx(figures[f"vgd{worst}_max_v"], abs=1e-6)
+    assert figures["vgd_max_v"] == pytest.approx(2.45, abs=0.01)
+
+
+def test_stress_over_the_whole_run(tmp_path):
+    # a one-cycle kick of 0.4 V on the drain just after the first change, outside every window
+    figures, _ = run(tmp_path, kick=0.4, tkick=86e-9)
+    assert figures["vds_max_v"] == pytest.approx(2.9, abs=0.01)
+    assert figures["vgd_max_v"] == pytest.approx(2.65, abs=0.01)
+
+
+def test_no_enable_edge_fails(tmp_path):
+    # PWR held at 3: no slice moves, so no settling can be read and nothing is printed
+    def edit(deck):
+        deck = re.sub(r"(?m)^Vpwr1 .*$", "Vpwr1 pwr1 0 {vdd}", deck)
+        deck = re.sub(r"(?m)^Vpwr0 [^\n]*\n\+[^\n]*$", "Vpwr0 pwr0 0 {vdd}", deck)
+        assert "Vpwr0 pwr0 0 {vdd}\n" in deck
+        return deck
+    figures, text = run(tmp_path, edit=edit)
+    assert not figures
+    assert re.search(r"(?i)error|failed", text)
+
+
+@pytest.mark.parametrize("late", ["8n", "1.5n"])
+def test_late_enable_edge_fails(tmp_path, late):
+    # the first PWR change two clocks late: slice 3 moves 8 ns late, under 30 ns before its window;
+    # 1.5 ns late it still moves on the same clock edge, so the run stands
+    def edit(deck):
+        assert deck.count("{tp1}") == 1 and deck.count("{tp1+te}") == 1
+        return deck.replace("{tp1}", f"{{tp1+{late}}}").replace("{tp1+te}", f"{{tp1+{late}+te}}")
+    figures, text = run(tmp_path, edit=edit)
+    if late == "8n":
+        assert not figures
+        assert re.search(r"(?i)error|failed", text)
+    else:
+        assert figures["settle_d2_ns"] == pytest.approx(settle_ns(1e-9, 1.0, 0.5), abs=0.35)
+
+
+def test_missing_bias_node_fails(tmp_path):
+    stub = STUB.read_text()
+    assert "Xbias VSS pa_stub_bias\n" in stub
+    figures, text = run(tmp_path, stub=stub.replace("Xbias VSS pa_stub_bias\n", ""))
+    assert not figures
+    assert re.search(r"(?i)error|not available|no such vector", text)
+
+
+def test_garbled_core_fails(tmp_path):
+    text = STUB.read_text()
+    figures, _ = run(tmp_path, stub=text[:len(text) // 2])
+    assert not figures

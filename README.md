@@ -9,38 +9,56 @@ single-pi models outside the drawn core.
 
 ## 1. Block diagram
 
-The driver squares the 50 ohm RF input and drives the switch gate through a coupling capacitor; the gate's
-mean is set by a replica of the switch. The load network shapes the drain voltage, traps the second harmonic,
-filters the third and fifth, and matches to 50 ohm.
+The driver squares the 50 ohm RF input and drives the switch's gates through coupling capacitors; each gate's
+mean is set by a replica of the switch. The switch, the driver's last stages and the gate bias are in four
+thermometer slices of 7, 3, 6 and 16 cells, so that PWR[1:0] sets the output in four steps; slice 0 is on whenever
+the PA is. The load network shapes the drain voltage, traps the second harmonic, filters the third and fifth, and
+matches to 50 ohm.
 
 ```
-            VDD12 (1.2 V)                                          VDRAIN (0.8 V)
-              |                                                       |  Cdec
-RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1, 3.9 nH)
- 50 ohm  NAND(DRV_EN)  taper    |        |                            |
-                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
-                         detector   BIAS_EN, hv pull-down          |    C1         Cp     Cm
-                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap near 4.9 GHz)
-                                                                   VSS                    |
-               detector: PMOS peak follower + hold C -> VDET --+                         VSS
+            VDD12 (1.2 V)                                              VDRAIN (0.8 V)
+              |                                                           |  Cdec
+RFIN --[drv_front]--+--[drv_last slice k: NAND(DRV_EN_k), taper]-- Cc_k --+ GATE_k    coil_feed (L1, 3.9 nH)
+ 50 ohm  NAND(DRV_EN0) |   k = 0..3 (7, 3, 6, 16 cells)                    |              |
+                       |   activity detector on slice 0's drive            |  DRAIN ---+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
+                       |   gate_bias slice k: replica bias, BIAS_EN_k,     |    |      C1          Cp     Cm
+                       |   hv pull-down                                    +--[switch slice k: sg13_hv_nmos cells]  Lt (trap near 4.9 GHz)
+                                                                                VSS                  |
+               detector: PMOS peak follower + hold C -> VDET --+                                    VSS
                          replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
 
-CLK RST_N EN TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
+CLK RST_N EN PWR[1:0] TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN[3:0] BIAS_EN[3:0] DET_EN TM_ON TM_SEL
 ```
+
+The macro's ports are listed in the next table.
+
+| port | direction | what it is |
+|---|---|---|
+| RFIN | in | RF drive, 2.4 to 2.4835 GHz, 0 to 1.2 V square wave from 50 ohm |
+| RFOUT | out | output into 50 ohm (the pad is the integrator's) |
+| TEST | out | DC test pin: VDET or VREP with TEST_EN high, floating otherwise |
+| VDRAIN | supply | drain rail, 0.8 V (0.72 to 0.88 V) |
+| VDD12 | supply | 1.2 V rail (1.08 to 1.32 V): driver, bias, detector, logic |
+| VSS | ground | |
+| CLK | in | control clock, up to 250 MHz (50 MHz nominal); may stop in standby |
+| RST_N | in | reset, low active: every enable low at once, released on the clock |
+| EN | in | PA on; acts only once PWR has been taken after reset |
+| PWR[1:0] | in | power step, 3 the full step, 0 the least; taken after two equal synchronised samples |
+| TEST_EN, TEST_SEL | in | test mode on; TEST_SEL 1 reads VDET, 0 reads VREP |
 
 The blocks are listed in the following table.
 
 | block | file | ports |
 |---|---|---|
 | driver front | `circuit/drv_front.spice` | IN EN OUT VDD12 VSS |
-| driver last stages | `circuit/drv_last.spice` | IN OUT VDD12 VSS |
-| gate bias | `circuit/gate_bias.spice` | DRV GATE BIAS_EN VDD12 VSS |
-| switch | `circuit/switch.spice` | D G S |
+| driver last stages | `circuit/drv_last.spice` | IN EN0..EN3 OUT0..OUT3 VDD12 VSS |
+| gate bias | `circuit/gate_bias.spice` | DRV0..DRV3 GATE0..GATE3 BIAS_EN0..BIAS_EN3 VDD12 VSS |
+| switch | `circuit/switch.spice` | D G0 G1 G2 G3 S |
 | load network | `circuit/load_net.spice` (coils in `circuit/coils/`) | DRAIN OUT VDRAIN VSS |
 | detector | `circuit/detector.spice` | RFOUT VDET VREP DET_EN VDD12 VSS |
 | test mux | `circuit/test_mux.spice` | VDET VREP TEST TM_ON TM_SEL VDD12 VSS |
-| analog top | `circuit/pa_core.spice` | RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN BIAS_EN DET_EN TM_ON TM_SEL |
-| control logic | `rtl/pa_ctrl.sv` | clk rst_n en test_en test_sel to drv_en bias_en det_en tm_on tm_sel |
+| analog top | `circuit/pa_core.spice` | RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN0..3 BIAS_EN0..3 DET_EN TM_ON TM_SEL |
+| control logic | `rtl/pa_ctrl.sv` | clk rst_n en test_en test_sel pwr[1:0] to drv_en[3:0] bias_en[3:0] det_en tm_on tm_sel |
 
 ## 2. Results
 
@@ -139,13 +157,19 @@ three recorded attempts (design failures, entry 17), and the drain at turn-on at
 ## 3. Design
 
 The switch is 32 unit cells of 10 fingers (W 2880 um, L 0.45 um), each an instance of its own because the
-model gives every instance a fixed gate resistance. Its gate swings about 0.95 V through Cc (17.9 pF). The gate
-mean comes from a diode-connected replica of the switch fed from the 1.2 V rail, so the low level tracks the
-switch's threshold and the high level stays near 1.2 V at the slow corners. A switched-capacitor pump clocked by
-the driver output (a 50 fF bucket charged to the 1.2 V rail while DRV is high and emptied into a leaky hold node
-while it is low) needs both phases of the drive, so a drive that stops low or high turns the bias off and pulls
-the gate and the bias node to ground: within 4.6 ns of a stop low (`bias_check`), and with no drain current
-left after a stop high (`idle` with stop_high = 1).
+model gives every instance a fixed gate resistance. The cells are in four slices of 7, 3, 6 and 16 (cumulative 7,
+10, 16 and 32), each on its own gate net, driven by its own slice of drv_last (a NAND2 predriver on the slice's
+drive enable and an output inverter, today's widths scaled with the cells) through its own Cc (17.9 pF in all), and
+biased by its own branch of gate_bias. An off slice's drive rests low and its gate is held at ground by its hv
+pull-down; its cells stay on the drain, so the network's tuning does not move with the step. The weights were set
+in simulation (design failures, entry 33): the steps fall much faster than Ron alone says, and 7/10/16/32 gives
+steps of about 2.2 dB at tt. Each gate's mean comes from a diode-connected replica of the switch fed from the 1.2 V
+rail, one branch a slice scaled with it, so the low level tracks the switch's threshold and the high level stays near
+1.2 V at the slow corners; a branch a slice, not one shared through a switch a slice, since the hv switch that the
+far terminal needs rectified the gate's RF and settled too slowly (entry 32). A switched-capacitor pump clocked by
+slice 0's drive (a 50 fF bucket charged to the 1.2 V rail while the drive is high and emptied into a leaky hold
+node while it is low) needs both phases of the drive, so a drive that stops low or high turns every slice's bias off
+and pulls the gates and the bias nodes to ground (`bias_check`, and `idle` with stop_high = 1).
 
 The network is retuned in simulation on the extracted drain, which carries about 2 pF (the switch's Coss of 1.45 pF,
 its 167 fF to the gate, the coils' ports and the drain run), twice the shunt capacitance that a nominal Class-E takes
@@ -165,11 +189,15 @@ the output power is estimated as ((V(TEST at VDET) - V(TEST at VREP)) / K)^2 / 1
 `benches/det_cal.inc` (`make det-cal`, the tt run at 0.8 V on the extracted core).
 
 pa_ctrl (`rtl/pa_ctrl.sv`) sequences the enables from a control clock of up to 250 MHz (50 MHz nominal). RST_N
-clears every enable at once and is released on the clock; EN, TEST_EN and TEST_SEL pass two-stage synchronisers.
-EN rising sets DRV_EN and DET_EN, and BIAS_EN one clock later; EN falling clears BIAS_EN first and DRV_EN and
-DET_EN one clock later. The `pa` and `idle` benches run pa_ctrl itself in Icarus through ngspice's d_cosim, at
-250 MHz, with bridges of 200 ps edges at the 1.2 V rail's levels; the flow takes it through the kit's stock
-OpenROAD flow to a routed block.
+clears every enable at once and is released on the clock; EN, TEST_EN, TEST_SEL and PWR pass two-stage
+synchronisers. PWR is taken only after two equal synchronised samples, so bits that change a clock apart are never
+taken half-changed, and EN acts only once a step has been taken after reset. EN rising sets DRV_EN0 and DET_EN, and
+BIAS_EN0 one clock later; EN falling clears BIAS_EN0 first and DRV_EN0 and DET_EN one clock later. Slices 1 to 3
+change their drive and bias enables on the same clock edge: they come on with BIAS_EN0 straight at the taken step
+(while EN is low the starting step follows PWR) and go off with it, and a PWR change while enabled moves one slice a
+clock edge, the first on the fifth edge after the pins change. The `pa`, `idle` and `staircase` benches run pa_ctrl
+itself in Icarus through ngspice's d_cosim, at 250 MHz, with bridges of 200 ps edges at the 1.2 V rail's levels; the
+flow takes it through the kit's stock OpenROAD flow to a routed block.
 
 The Verilog-A model (`model/anaverra_pa.va`) solves the Class-E drain for an arbitrary load in closed form: a
 sinusoidal output current, the switch on for the gate's duty through Ron with the exact RC solution (so a turn-on
@@ -191,8 +219,8 @@ every whole-circuit row; the metal resistance that extraction leaves out is esti
 
 | block | size | drawn as | picture |
 |---|---|---|---|
-| switch | 110 x 55 um | 4 x 8 cells, H-tree gate feed of equal length (59.6 um) to every cell on Metal3/Metal4, drain straps on TopMetal2 and source on TopMetal1, ptap ring and ties | `doc/img/switch.png` |
-| drv_last | 230 x 175 um | multi-finger output stage, drains on Metal2/Metal3, six 75 um decoupling cmim beside it, output on 12.8 um Metal3 | `doc/img/drv_last.png` |
+| switch | 112 x 57 um | 4 x 8 cells in four slices (slice 3 the upper two rows, slices 0 to 2 the lower two), a gate tree a slice on Metal3/Metal4 (slice 3 an H of equal length, 59.6 um, to each cell), four gate ports on TopMetal2 on the capacitors' side, drain straps on TopMetal2 and source on TopMetal1, ptap ring and ties | `doc/img/switch.png` |
+| drv_last | 230 x 176 um | four slices side by side, each a NAND2 predriver and a multi-finger output stage, drains on Metal2/Metal3, outputs to TopMetal2 at one edge, six 75 um decoupling cmim above and below | `doc/img/drv_last.png` |
 | detector | 79 x 77 um | follower and replica halves in A B B A with dummies, each half in its own n-well; 13 mirror units interdigitated around the diode; hold and tap capacitors side by side | `doc/img/detector.png` |
 
 Magic extracts one instance a finger, and the hv model gives each instance its fixed gate resistance, so the flat

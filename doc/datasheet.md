@@ -33,18 +33,18 @@ four coils are not part of the drawn core. They are lumped single-pi models with
 The blocks and their signals are shown below.
 
 ```
-            VDD12 (1.2 V)                                          VDRAIN (0.8 V)
-              |                                                       |  Cdec
-RFIN --[drv_front]--[drv_last]--+-- Cc --+ GATE                   coil_feed (L1)
- 50 ohm  NAND(DRV_EN)  taper    |        |                            |
-                         activity   gate_bias: replica bias,    DRAIN -+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
-                         detector   BIAS_EN, hv pull-down          |    C1         Cp     Cm
-                                                             [switch: 32 x sg13_hv_nmos]  Lt (trap at 2 f0)
-                                                                   VSS                    |
-               detector: PMOS peak follower + hold C -> VDET --+                         VSS
+            VDD12 (1.2 V)                                              VDRAIN (0.8 V)
+              |                                                           |  Cdec
+RFIN --[drv_front]--+--[drv_last slice k: NAND(DRV_EN_k), taper]-- Cc_k --+ GATE_k    coil_feed (L1, 3.9 nH)
+ 50 ohm  NAND(DRV_EN0) |   k = 0..3 (7, 3, 6, 16 cells)                    |              |
+                       |   activity detector on slice 0's drive            |  DRAIN ---+- L2 -- C2 -+- Lm -+-- RFOUT --> pad, 50 ohm
+                       |   gate_bias slice k: replica bias, BIAS_EN_k,     |    |      C1          Cp     Cm
+                       |   hv pull-down                                    +--[switch slice k: sg13_hv_nmos cells]  Lt (trap near 4.9 GHz)
+                                                                                VSS                  |
+               detector: PMOS peak follower + hold C -> VDET --+                                    VSS
                          replica follower at 3 x current -> VREP --+--[test_mux]-- TEST (tester at DC)
 
-CLK RST_N EN TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN BIAS_EN DET_EN TM_ON TM_SEL
+CLK RST_N EN PWR[1:0] TEST_EN TEST_SEL --[pa_ctrl]--> DRV_EN[3:0] BIAS_EN[3:0] DET_EN TM_ON TM_SEL
 ```
 
 ### 1.2 Layout
@@ -54,14 +54,14 @@ drawn blocks, and the pictures are written from the GDS of `make layout` by `lay
 
 | block | size | picture |
 |---|---|---|
-| switch | 110 x 55 um | ![switch](img/switch.png) |
-| drv_last | 230 x 175 um | ![drv_last](img/drv_last.png) |
+| switch | 112 x 57 um | ![switch](img/switch.png) |
+| drv_last | 230 x 176 um | ![drv_last](img/drv_last.png) |
 | detector | 79 x 77 um | ![detector](img/detector.png) |
 
 ## 2. Pins and rails
 
-The macro's pins are listed in the following table. The enables between pa_ctrl and the analog core (DRV_EN,
-BIAS_EN, DET_EN, TM_ON, TM_SEL) are internal.
+The macro's pins are listed in the following table. The enables between pa_ctrl and the analog core
+(DRV_EN[3:0], BIAS_EN[3:0], DET_EN, TM_ON, TM_SEL) are internal.
 
 | pin | type | domain | function |
 |---|---|---|---|
@@ -73,7 +73,8 @@ BIAS_EN, DET_EN, TM_ON, TM_SEL) are internal.
 | VSS | ground | | common ground and the switch's source |
 | CLK | input | VDD12 | control clock, 50 MHz nominal, up to 250 MHz |
 | RST_N | input | VDD12 | asynchronous reset, active low; every enable goes low at once |
-| EN | input | VDD12 | enables the amplifier |
+| EN | input | VDD12 | enables the amplifier; acts only once PWR has been taken after reset |
+| PWR[1:0] | input | VDD12 | output power step, 3 the full step and 0 the least (Section 7.3); taken after two equal synchronised samples |
 | TEST_EN | input | VDD12 | connects the test multiplexer to TEST |
 | TEST_SEL | input | VDD12 | selects VDET (high) or VREP (low) at TEST |
 
@@ -288,10 +289,10 @@ The tester follows these steps.
 
 1. Apply VDD12 and VDRAIN with RST_N low and run CLK at 50 MHz. Every enable is low: the gate is pulled to VSS,
    the driver's output is low, the detector is off and TEST floats.
-2. Release RST_N with EN, TEST_EN and TEST_SEL low.
+2. Set PWR[1:0] to 3 (the full step) and release RST_N with EN, TEST_EN and TEST_SEL low.
 3. Apply the RF drive at RFIN at the channel frequency and terminate RFOUT in 50 ohm on the load board.
-4. Raise TEST_EN, TEST_SEL and EN together. DRV_EN, DET_EN, TM_ON and TM_SEL rise at the third rising edge of
-   CLK and BIAS_EN at the fourth (Section 7.1). Wait for the gate bias and the detector to settle, then read
+4. Raise TEST_EN, TEST_SEL and EN together. DRV_EN0, DET_EN, TM_ON and TM_SEL rise at the third rising edge of
+   CLK, and BIAS_EN0 with every slice of the step at the fourth (Section 7.1). Wait for the gate bias and the detector to settle, then read
    V(TEST) as V_VDET.
 5. Lower TEST_SEL. TM_SEL falls at the third rising edge. Wait for TEST to settle, then read V(TEST) as V_VREP.
 6. Lower EN and TEST_EN. The amplifier stops in the order of Section 7.1 and TEST floats again.
@@ -367,21 +368,27 @@ converts to less than the floor's power is treated as no output, and not as a lo
 
 ### 7.1 Enable sequence
 
-pa_ctrl registers every enable. The inputs EN, TEST_EN and TEST_SEL pass a two-stage synchroniser, so an enable
-changes at a fixed rising edge of CLK after its input, as the following table gives. The times are the
+pa_ctrl registers every enable. The inputs EN, TEST_EN, TEST_SEL and PWR pass a two-stage synchroniser, so an
+enable changes at a fixed rising edge of CLK after its input, as the following table gives. PWR is taken after two
+equal synchronised samples, and EN acts only once a step has been taken after reset. The times are the
 latest at the nominal 50 MHz and at the highest control clock, 250 MHz; the earliest is one period less.
 
 | input change | output | rising edge of CLK | 50 MHz, ns | 250 MHz, ns |
 |---|---|---|---|---|
-| EN rises (or RST_N rises with EN high) | DRV_EN and DET_EN rise | 3rd | 60 | 12 |
-| EN rises (or RST_N rises with EN high) | BIAS_EN rises | 4th | 80 | 16 |
-| EN falls | BIAS_EN falls | 3rd | 60 | 12 |
-| EN falls | DRV_EN and DET_EN fall | 4th | 80 | 16 |
+| EN rises, PWR taken | DRV_EN0 and DET_EN rise | 3rd | 60 | 12 |
+| EN rises, PWR taken | BIAS_EN0 and the step's slices 1 to 3 (drive and bias enables) rise | 4th | 80 | 16 |
+| RST_N rises with EN high and PWR set | DRV_EN0 and DET_EN rise | 5th | 100 | 20 |
+| RST_N rises with EN high and PWR set | BIAS_EN0 and the step's slices rise | 6th | 120 | 24 |
+| EN falls | BIAS_EN0 and slices 1 to 3 (drive and bias enables) fall | 3rd | 60 | 12 |
+| EN falls | DRV_EN0 and DET_EN fall | 4th | 80 | 16 |
+| PWR changes, EN high | the first slice of the change (drive and bias enables together) | 5th | 100 | 20 |
+| PWR changes by more than one step, EN high | each further slice | one edge each | 20 | 4 |
 | TEST_EN changes | TM_ON follows | 3rd | 60 | 12 |
 | TEST_SEL changes | TM_SEL follows | 3rd | 60 | 12 |
 | RST_N falls | every enable falls | none (asynchronous) | | |
 
-BIAS_EN is never high while DRV_EN is low, so the gate is biased only while the driver runs. If the RF drive
+No BIAS_EN is high while DRV_EN0 is low, and each slice's drive and bias enables change on the same edge, so a
+gate is biased only while its driver runs. If the RF drive
 stops while EN is high, the drive activity detector turns the bias off and pulls the gate under 0.2 V. The time
 that takes, the output and the drain current that remain are in the characteristics (loss of drive).
 

@@ -294,3 +294,48 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   about 6 ns by hand (300 ohm into Cc and the bias capacitor, against the 4 ns of R5; pa's settle_db at tt rose from
   0.0002 to 0.0027 dB). It is not taken: drv_last is redrawn as slices for the power steps, where the rail falls
   with the step. rail_12v stays in `signoff/pending` with 37.25 mW.
+
+## 32. One bias branch shared through a switch a slice
+- **Failed:** with the switch in four slices, one replica bias branch fed every slice's series resistor through a
+  bias switch a slice (slices 1 to 3), closed with the slice's bias enable, so that an off slice's pull-down does not
+  load vbias. pa at tt on the schematics, all slices on, gave 9.38 dBm against 10.37 dBm for the unsliced circuit
+  (exploration deck with PWL enables, schematics of the sliced blocks, pa's measurements).
+- **Cause:** the switch sits between vbias (0.8 V) and a far terminal that follows the gate, so no lv device may sit
+  there; an hv NMOS with a 1.2 V gate passes no 0.8 V, and an hv PMOS with its well on VDD12 has 11.5 kohm per
+  20 um at tt (54 kohm at ss, -40 C; body effect), so the PMOS went in a well of its own on vbias (2.7 kohm per
+  20 um at tt, 6.3 kohm at ss, -40 C; operating-point runs). Barely on, it conducts more while its far terminal is
+  over vbias than under: it rectified the gate's 0.45 V of RF and left the slices' gate means at 0.56 to 0.63 V
+  against vbias 0.80 V. A capacitor on the far terminal (0.25 pF a cell) brought the means back to within 5 mV and
+  the output to 10.52 dBm, but the PMOS, saturated near 0.5 mA with its 0.8 V gate drive, charged slice 3's Cc so
+  slowly that its gate was at 0.58 V 11 ns after its enable and pa's settle figure at tt was 0.049 dB against the
+  0.05 dB row.
+- **Fix:** one bias branch a slice: today's top switch, resistor, replica, bias capacitor, series resistor and vbias
+  pull-down, scaled by the slice's share of the replica (100, 40, 80 and 230 of 450 um). Each slice's enable opens
+  its own branch, no node is shared, and no device sits between a bias and a gate. pa at tt on the schematics:
+  10.41 dBm, drain efficiency 49.0%, settle 0.002 dB (`signoff sim ... pa --schematic`). The planted fault that
+  guards the slices' independence draws slice 1's series resistor to slice 0's vbias (bias_slice_shared).
+
+## 33. Step weights (three attempts)
+- **Failed:** the relation of R24, P ~ (1 + 1.365 Ron/RL)^-2 with Ron = 1.5 ohm x 32/n, gives 4/7/13/32 cells about
+  5.9 dB of span at tt. The transistors step much more steeply: a small slice's gate swing and Ron rise faster than
+  in the relation, and 4/7/13/32 spans 12.1 dB with a 5.1 dB bottom step.
+- **Runs:** copies of the pa run folders of `signoff sim signoff/anaverra.toml` at commit b9491aa (extracted core) with
+  only n of the switch's 32 cells on the gate (the rest with their gates on the source), drv_last's two stages, Cc,
+  the series resistor and the pull-downs scaled by n/32, the bias branch unchanged. Output at 2.44 GHz, dBm:
+
+  | cells on | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 | 13 | 14 | 16 | 20 | 32 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | tt | -4.97 | -1.77 | 0.33 | 1.92 | 3.31 | 4.31 | 5.83 | 6.91 | 7.34 | 7.70 | 8.29 | 9.13 | 10.35 |
+  | ss_hot | -13.69 | -8.04 | -5.22 | -3.38 | -1.83 | -0.63 | 1.16 | 2.51 | 3.04 | 3.50 | 4.30 | 5.46 | 7.27 |
+  | ff_cold | -0.45 | 2.48 | 4.46 | 5.94 | 7.12 | 8.00 | 9.27 | 10.09 | 10.41 | 10.68 | 11.08 | 11.66 | 12.48 |
+
+  The weights tried, from the table (steps from the least step up, dB):
+
+  | attempt | cumulative cells | steps at tt | span at tt | steps at ff_cold | result |
+  |---|---|---|---|---|---|
+  | 1 | 4 / 7 / 13 / 32 | 5.08 / 4.03 / 3.01 | 12.12 | 4.64 / 3.29 / 2.07 | two steps over 3.5 dB |
+  | 2 | 8 / 12 / 16 / 32 | 2.60 / 1.38 / 2.06 | 6.04 | 2.09 / 0.99 / 1.40 | a step under 1.5 dB |
+  | 3 | 7 / 10 / 16 / 32 | 2.52 / 2.46 / 2.06 | 7.04 | 2.15 / 1.81 / 1.40 | taken |
+
+- **Fix:** slices of 7, 3, 6 and 16 cells. The staircase bench measures the steps as built at every corner, with
+  pa_ctrl in the run.
