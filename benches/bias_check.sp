@@ -26,11 +26,11 @@
 * slices in at the least step and at the full step (1 in, 0 out); slice 0 is always in
 .param least1=0 least2=0 least3=0
 .param full1=1 full2=1 full3=1
-* the full step's edge: 75 cycles, 28 ns after BIAS_EN0 (slice 0 settles in 9 to 16 ns);
-* the RF stops low 88.75 cycles later, as after BIAS_EN in a run of the full step alone
-.param kfull=75
+* the full step's edge: 55 cycles, 19.5 ns after BIAS_EN0 (slice 0 settles in 9 to 15 ns);
+* the RF stops low 55.75 cycles (22.8 ns) later: slices 1 to 3 settle in 8 to 14 ns
+.param kfull=55
 .param tfull={kfull*per}
-.param tstop={(kfull + 88.75)*per}
+.param tstop={(kfull + 55.75)*per}
 .param tend={tstop + 13.6n}
 .csparam vdd={vdd}
 .csparam per={per}

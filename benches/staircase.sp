@@ -33,17 +33,21 @@
 .csparam fin={fin}
 * mid-rail of the enables, for their timing
 .csparam logic_mid={vdd/2}
-* PWR pin changes: the first 66.1 ns (a clock's middle, after the full step's window), then
-* one a segment of 60 ns (15 clocks); pa_ctrl moves the slice 18 ns later (two synchroniser
-* stages, two equal samples, the slice's flop)
-.param tpin1=66.1n tseg=60n
+* PWR pin changes: the first 46.1 ns (a clock's middle), then one a segment of 40 ns
+* (10 clocks); pa_ctrl moves the slice 18 ns later (two synchroniser stages, two equal
+* samples, the slice's flop), so each pin change falls inside the previous segment's window
+* and its slice moves 1.4 ns or more after that window ends (30 ns of settling, then 20
+* cycles from the first cycle's start: at most 38.6 ns after the enable edge)
+.param tpin1=46.1n tseg=40n
 .csparam tpin1={tpin1}
 .csparam tseg={tseg}
 * each window starts on the first RF cycle at least tsettle after the segment's nominal
 * enable edge (24.1 ns for the full step at start-up; tpin + 18 ns after a change)
 .param tsettle=30n
 .csparam tsettle={tsettle}
-.csparam tstop={tpin1 + 6*tseg - 2n}
+* the last segment: its enable edge 18 ns after its pin change, then at most 38.6 ns to its
+* window's end
+.csparam tstop={tpin1 + 5*tseg + 58n}
 .include ../circuit/pa_core.spice
 
 Xpa rfin rfout test vdrain vdd12 0 drv_en0 drv_en1 drv_en2 drv_en3 bias_en0 bias_en1 bias_en2 bias_en3

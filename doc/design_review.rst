@@ -196,8 +196,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - serious
      - Weighted thermometer slices of 7, 3, 6 and 16 cells (cumulative 7/10/16/32). The transistors step far more
        steeply than the relation (a small slice's Ron rises fast), so 4/7/13/32 spans 12.1 dB at tt; three weights
-       were tried (design failures, entry 33). Extracted core at tt: 3.72 / 5.93 / 8.23 / 10.37 dBm, steps 2.15 to
-       2.30 dB, span 6.66 dB.
+       were tried (design failures, entry 33). Extracted core at tt: 3.71 / 5.93 / 8.23 / 10.37 dBm, steps 2.15 to
+       2.29 dB, span 6.66 dB (``staircase``, ``signoff sim``).
      - ``staircase`` at every corner: ``step_spacing_typ``, ``step_spacing_top_typ``, ``step_span_typ`` at tt and
        ``step_spacing`` at every corner.
    * - R25
@@ -206,10 +206,11 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - One bias branch a slice, each today's branch scaled with its replica, opened by its own bias enable: no
        bias node is shared. The planned fix, one branch shared through a bias switch a slice, was built and failed:
        the hv PMOS that the switch must be rectified the gate's RF and settled slice 3 too slowly (design failures,
-       entry 32). At the least step slice 0's vbias and gate mean move 0.25 and 0.26 mV from the full step's
-       (extracted, tt).
+       entry 32). At the least step slice 0's vbias and gate mean move 0.43 and 0.67 mV from the full step's
+       (extracted, tt, ``bias_check``, ``signoff sim``), at most 1.9 and 3.6 mV at ss_cold.
      - ``least_step_vbias`` and ``least_step_gate`` (``bias_check`` at every corner); the planted fault
-       ``bias_slice_shared`` (slice 1's resistor on slice 0's vbias: 157.8 mV at tt).
+       ``bias_slice_shared`` (slice 1's resistor on slice 0's vbias: 157.8 mV at tt on the deck of commit
+       ea069a0).
    * - R26
      - Peak ceiling against the transients: the loss of drive added 0.36 to 0.39 V over pa's peak at ff_cold, and a
        3:1 load adds up to 0.55 V, against the 3.0 V rating.
@@ -259,7 +260,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        part's held step judged nowhere.
      - serious
      - Not built here: the trim is the next step of the plan. The staircase prints every step at every corner at
-       its own rails (ss_hot: 7.19 / 4.26 / 1.50 / -0.98 dBm extracted), the figures the trim's threshold needs.
+       its own rails (ss_hot: 7.19 / 4.26 / 1.50 / -0.98 dBm, extracted, ``staircase``), the figures the trim's threshold needs.
      - ``staircase`` at every corner (printed steps); the trim's own bench is the next step.
    * - R33
      - A PWR step into a 3:1 load: a slice driven with its bias off for a clock, its gate near -0.5 V while the
@@ -278,12 +279,13 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - ``bias_check`` runs the least step and then the full step in one run and prints slice 0's vbias and gate
        mean at both; the fault, as built on the sliced bias, draws slice 1's series resistor to slice 0's vbias.
      - ``least_step_vbias`` and ``least_step_gate`` at every corner; ``bias_slice_shared`` (157.8 mV against
-       0.25 mV at tt, extracted).
+       0.25 mV at tt, extracted, on the deck of commit ea069a0).
    * - R35
      - The trim's window at ff_cold between two steps fits by luck.
      - serious
      - Not built here: the trim is the next step. The weights were chosen against tt's span and ff_cold's steps
-       together (entry 33): at ff_cold the steps are 1.47 to 1.84 dB (7.52 / 9.36 / 11.05 / 12.52 dBm, extracted).
+       together (entry 33): at ff_cold the steps are 1.47 to 1.84 dB (7.52 / 9.36 / 11.05 / 12.52 dBm, extracted,
+       ``staircase``).
      - ``staircase`` at ff_cold (printed steps, ``step_spacing``); the trim's bench is the next step.
    * - R36
      - The planted logic fault passes a bits-a-clock-apart case taken in the direction of travel.
@@ -295,7 +297,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - minor
      - No bias switch: with a branch a slice, the node nearest the gate with an lv device on it is each slice's
        vbias, joined to the gate through the series resistor and held by its 2 pF share. The staircase prints it:
-       -0.044 V lowest and 0.96 V highest over every corner (extracted).
+       -0.044 V lowest and 0.957 V highest over every corner (extracted, ``staircase``).
      - ``staircase`` prints vbias1..3 lowest and highest.
    * - R38
      - Settling 30 ns after a PWR change is tighter than logic and bias allow; a taken step reset to 0 makes the
@@ -303,7 +305,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - minor
      - Settling is counted from the slice's last enable edge, with the deepest dip printed. While EN is low the
        starting step follows the taken PWR, and EN acts only once PWR is taken, so every full-step bench starts at
-       the full step. Extracted: at most 11.6 ns (ss_cold), dips at most 0.61 dB.
+       the full step. Extracted (``staircase``, ``signoff sim``): at most 12.1 ns (ss_cold), dips at most 0.69 dB.
      - ``step_settle`` (at most 30 ns) at every corner; pa's ``settle``.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process

@@ -16,7 +16,7 @@ OVER = 10 ** (0.1 / 20) - 1
 UNDER = 1 - 10 ** (-0.1 / 20)
 # pa_ctrl's enable edges after each PWR change at 250 MHz: tpin + 18 ns, plus the bridge's
 # 100 ps to mid-rail
-EDGES = [66.1e-9 + k * 60e-9 + 18.1e-9 for k in range(6)]
+EDGES = [46.1e-9 + k * 40e-9 + 18.1e-9 for k in range(6)]
 
 
 def deck_text(edit=None):
@@ -107,7 +107,7 @@ def test_step_the_wrong_way_reads_negative(tmp_path):
 
 
 def test_up_pass_read_apart_from_the_down_pass(tmp_path):
-    # 2 dB more output from 250 ns on, between the down pass's last window and the up pass
+    # 2 dB more output from 183.5 ns on, between the down pass's last window and the up pass's first change
     figures, _ = run(tmp_path, gain=10 ** (2 / 20))
     amp = levels()
     for step in range(4):
@@ -138,7 +138,7 @@ def test_settling_worst_in_both_orders(tmp_path, tau1, tau3, worst):
 
 @pytest.mark.parametrize("depth_a, depth_b", [(0.2, 0.1), (0.1, 0.2)])
 def test_dip_worst_in_both_orders(tmp_path, depth_a, depth_b):
-    # two-cycle dips after the change down to 2 (at 100 ns) and after the change down to 0 (at 215 ns)
+    # two-cycle dips after the change down to 2 (at 75 ns) and after the change down to 0 (at 155 ns)
     figures, _ = run(tmp_path, ddipA=depth_a, ddipB=depth_b)
     assert figures["dip_d2_db"] == pytest.approx(-20 * math.log10(1 - depth_a), abs=0.02)
     assert figures["dip_d0_db"] == pytest.approx(-20 * math.log10(1 - depth_b), abs=0.02)
@@ -146,7 +146,7 @@ def test_dip_worst_in_both_orders(tmp_path, depth_a, depth_b):
     for name in ("dip_d1_db", "dip_u1_db", "dip_u2_db", "dip_u3_db"):
         assert figures[name] == pytest.approx(0, abs=0.002)
     # a dip is an excursion of more than 0.1 dB: settling ends after the dip's cycles
-    last_cycle_end = math.ceil((100e-9 + 2 * PER) / PER) * PER
+    last_cycle_end = math.ceil((75e-9 + 2 * PER) / PER) * PER
     assert figures["settle_d2_ns"] == pytest.approx((last_cycle_end - EDGES[0]) * 1e9, abs=0.5)
 
 

@@ -12,7 +12,7 @@
 * Each slice's bias node vbiasK (in Xbias, as in pa_core) rests at vbK, with one dip to lowK
 * at tlowK and one peak to highK at thighK, 1 ns each.
 .param fstub=2.44e9 venf=1.2 amp0=0.2 amp1=0.1 amp2=0.2 amp3=0.5
-+ tau0=1n tau1=1n tau2=1n tau3=1n ddipA=0 tdipA=100n ddipB=0 tdipB=215n gain=1 tgain=250n
++ tau0=1n tau1=1n tau2=1n tau3=1n ddipA=0 tdipA=75n ddipB=0 tdipB=155n gain=1 tgain=183.5n
 + gd0=0.004 gd1=0.002 gd2=0.004 gd3=0.01 g120=0.001 g121=0.0005 g122=0.001 g123=0.002
 + kick=0 tkick=150n ofs1=0 ofs2=0 ofs3=0
 + vb1=0.8 low1=-0.2 tlow1=100n high1=1.0 thigh1=110n

@@ -62,29 +62,32 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit ecadf36 on a clean clone.
-pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources. The transistor
-figures are on the extracted core: the switch, drv_last and the detector are simulated from their extracted
-netlists, regrouped into the drawn instances (capacitance only, with pa_core's estimated metal resistance), while
-drv_front, gate_bias, load_net and test_mux are simulated from their schematics; signoff labels such rows "on the
-schematic" because four blocks have no layout. The model rows come from the `model` bench, the Verilog-A model with
-parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V 27 C, ss_hot
-1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row says
-otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
+The figures below are from `signoff run signoff/anaverra.toml` at commit ea069a0, run outside CI on 8 cores (30
+minutes, SIGNOFF PASS: 55 of 55 rows, 6 of 6 faults caught), except the `staircase` and `bias_check` figures, which
+are from `signoff sim` runs of their decks as committed after it (shorter segments, the same circuits; named in
+their rows). pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources;
+every whole-circuit bench but `staircase` runs the full step, PWR = 3 (`standby` with every enable low). The
+transistor figures are on the extracted core: the switch, drv_last and the detector are simulated from their
+extracted netlists, regrouped into the drawn instances (capacitance only, with pa_core's estimated metal
+resistance), while drv_front, gate_bias, load_net and test_mux are simulated from their schematics; signoff labels
+such rows "on the schematic" because four blocks have no layout. The model rows come from the `model` bench, the
+Verilog-A model with parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V
+27 C, ss_hot 1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row
+says otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power, dBm | >= 7 at tt, >= 5 | 10.35 | 7.27 | 9.31 | 12.48 | extracted core, `pa` |
-| drain efficiency, % | >= 30 at tt, >= 22 | 49.2 | 38.9 | 52.5 | 57.9 | extracted core, `pa` |
-| peak drain voltage at 0.88 V, V | <= 3.3 | 1.92 | 1.63 | 1.88 | 2.12 | extracted core, `pa` |
-| second harmonic at the load, dBc | <= -30 | -47.6 | -48.8 | -47.4 | -37.5 | extracted core, `pa` |
-| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.032 | 0.25 | 0.27 | 0.40 | extracted core, `pa` |
-| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.12 | | | | extracted core, `pa` |
-| total DC power, mW | <= 70 at tt | 59.3 | | | | extracted core, `pa` |
-| output after loss of drive, dBm | <= -40 | -141 | -153 | -147 | -140 | extracted core, `idle` |
-| power ripple over the band, dB | <= 1.0 | 0.18 | 0.15 | 0.25 | 0.16 | model, `model` |
-| model against transistors, dB | <= 0.5 | 0.13 | 0.17 | 0.18 | 0.26 | model and extracted core, `model` |
-| stretch: drain efficiency at tt, % | >= 40 | 49.2 | | | | extracted core, `pa` |
+| output power, dBm | >= 7 at tt, >= 5 | 10.37 | 7.19 | 9.26 | 12.52 | extracted core, `pa` |
+| drain efficiency, % | >= 30 at tt, >= 22 | 48.9 | 38.5 | 51.9 | 57.9 | extracted core, `pa` |
+| peak drain voltage at 0.88 V, V | <= 3.3 | 1.93 | 1.62 | 1.87 | 2.14 | extracted core, `pa` |
+| second harmonic at the load, dBc | <= -30 | -47.6 | -48.7 | -46.9 | -37.2 | extracted core, `pa` |
+| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.031 | 0.25 | 0.26 | 0.40 | extracted core, `pa` |
+| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.11 | | | | extracted core, `pa` |
+| total DC power, mW | <= 70 at tt | 61.6 | | | | extracted core, `pa` |
+| output after loss of drive, dBm | <= -40 | -138 | -152 | -145 | -134 | extracted core, `idle` |
+| power ripple over the band, dB | <= 1.0 | 0.18 | 0.16 | 0.25 | 0.16 | model, `model` |
+| model against transistors, dB | <= 0.5 | 0.15 | 0.17 | 0.16 | 0.29 | model and extracted core, `model` |
+| stretch: drain efficiency at tt, % | >= 40 | 48.9 | | | | extracted core, `pa` |
 
 The logic and its flow are judged once (`logic` and `flow`, same run), as the next table gives.
 
@@ -93,66 +96,101 @@ The logic and its flow are judged once (`logic` and `flow`, same run), as the ne
 | failed checks of the self-checking bench around the model | 0 | 0 | pa_ctrl in Icarus through d_cosim, the compiled model, `logic` |
 | outputs unknown after reset | 0 | 0 | pa_ctrl in Icarus, `logic` |
 | routing DRC and antenna violations | 0 | 0 | the stock OpenROAD flow, routed pa_ctrl, `flow` |
-| worst setup slack at slow and fast, 5% derate, ns | >= 0 | 1.919 | OpenSTA on the routed netlist and parasitics, `flow` |
-| worst hold slack at slow and fast, 5% derate, ns | >= 0 | 0.066 | OpenSTA on the routed netlist and parasitics, `flow` |
-| logic power clocked at 50 MHz / clock stopped, uW | (printed) | 40.2 / 0.008 | OpenSTA report_power, typical library, `flow` |
+| worst setup slack at slow and fast, 5% derate, ns | >= 0 | 1.811 | OpenSTA on the routed netlist and parasitics, `flow` |
+| worst hold slack at slow and fast, 5% derate, ns | >= 0 | 0.069 | OpenSTA on the routed netlist and parasitics, `flow` |
+| logic power clocked at 50 MHz / clock stopped, uW | (printed) | 82.9 / 0.020 | OpenSTA report_power, typical library, `flow` |
 
-The flow's block is 722 um2 of cells in an 80 x 80 um core, at a 4.0 ns clock (250 MHz, the top of the control
-clock's range). The project's own rows, from the same run, are in the next table.
+The flow's block is 1767 um2 of cells in an 80 x 80 um core (29% used), at a 4.0 ns clock (250 MHz, the top of
+the control clock's range). The logic bench's PWR cases are in section 3. The project's own rows, from the same
+run, are in the next table.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.41 / 10.27 | 7.31 / 7.21 | 9.40 / 9.20 | 12.54 / 12.40 | extracted core, `pa` |
-| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -48.1 | -45.9 | -34.4 | extracted core, `pa` |
-| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.5 / -42.1 | -42.8 / -42.5 | -43.8 / -43.3 | -43.0 / -42.6 | extracted core, `pa` |
-| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -63.8 / -59.5 | -68.3 / -69.1 | -67.5 / -60.2 | -64.7 / -61.3 | extracted core, `pa` |
-| drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 49.2 | 38.9 | 52.5 | 57.9 | extracted core, `pa` |
-| drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.12 | 0.97 | 1.01 | 1.18 | extracted core, `pa` |
-| settling between two 20-cycle windows, dB | <= 0.05 | 0.000 | 0.003 | 0.002 | 0.000 | extracted core, `pa` |
-| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.92 | 1.63 | 1.88 | 2.12 | extracted core, `pa` |
-| switch V(D,G) over the run at 0.88 V, V | <= 3.0 | 1.68 | 1.30 | 1.51 | 1.93 | extracted core, `pa` |
-| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.92 / 1.92 | 1.63 / 1.63 | 1.88 / 1.88 | 2.12 / 2.22 | extracted core, `idle` |
-| switch V(D,S) / V(D,G) into a 3:1 load, eight phases, 0.88 V, V | <= 3.0 | 2.39 / 2.01 | 1.98 / 1.58 | 2.35 / 1.93 | 2.73 / 2.37 | extracted core, `vswr` |
-| drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 26.7 | 20.1 | 22.6 | 34.3 | extracted core, `vswr` |
-| standby current, EN low, CLK stopped, no RF, uA | <= 0.2 at tt, <= 20 at ss_hot | 0.083 | 0.25 | | | extracted core, `standby` |
-| output after the drive stops high, dBm | <= -40 | -137 | -148 | -134 | -128 | extracted core, `idle` |
+| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.44 / 10.30 | 7.24 / 7.12 | 9.35 / 9.14 | 12.58 / 12.44 | extracted core, `pa` |
+| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -47.9 | -45.4 | -34.1 | extracted core, `pa` |
+| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.8 / -42.5 | -42.6 / -42.3 | -43.2 / -42.9 | -43.4 / -43.0 | extracted core, `pa` |
+| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -58.2 / -58.9 | -78.8 / -62.6 | -55.3 / -54.5 | -60.3 / -58.9 | extracted core, `pa` |
+| drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 48.9 | 38.5 | 51.9 | 57.9 | extracted core, `pa` |
+| drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.14 | 0.95 | 1.00 | 1.18 | extracted core, `pa` |
+| settling between two 20-cycle windows, dB | <= 0.05 | 0.002 | 0.026 | 0.033 | 0.000 | extracted core, `pa` |
+| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.93 | 1.62 | 1.87 | 2.14 | extracted core, `pa` |
+| switch V(D,G), worst slice gate, over the run at 0.88 V, V | <= 3.0 | 1.60 | 1.33 | 1.47 | 1.89 | extracted core, `pa` |
+| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.93 / 1.93 | 1.60 / 1.60 | 1.83 / 1.83 | 2.14 / 2.14 | extracted core, `idle` |
+| switch V(D,S) / V(D,G) into a 3:1 load, eight phases and three step segments, 0.88 V, V | <= 3.0 | 2.40 / 2.19 | 1.97 / 1.67 | 2.34 / 2.02 | 2.79 / 2.69 | extracted core, `vswr` |
+| drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 27.0 | 20.2 | 22.9 | 34.6 | extracted core, `vswr` |
+| standby current, EN low, CLK stopped, no RF, uA | <= 0.2 at tt, <= 20 at ss_hot | 0.085 | 0.25 | | | extracted core, `standby` |
+| output after the drive stops high, dBm | <= -40 | -129 | -142 | -137 | -135 | extracted core, `idle` |
 | drain current after loss of drive, low / high, mA | <= 1 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | extracted core, `idle` |
-| drv_last 20-80% edge in the driver chain, ps | <= 65 | 34.9 | 50.4 | 46.3 | 24.5 | drv_last extracted, `drv_edge` |
-| gate pull-down after loss of drive, ns | <= 10 | 3.22 | 4.44 | 4.24 | 2.38 | drv_last and switch extracted, `bias_check` |
-| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 3.26 | | | | drv_last and switch extracted, `bias_check` |
+| drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 38.5 | 55.9 | 51.8 | 27.1 | drv_last extracted, `drv_edge` |
+| gate pull-down after loss of drive, worst slice, ns | <= 10 | 4.48 | 5.75 | 5.42 | 3.52 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
+| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 4.57 | | | | drv_last and switch extracted, `bias_check` (run at ea069a0) |
+| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.43 / 0.67 | 0.81 / 2.45 | 1.90 / 3.61 | 1.32 / 1.28 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
+| network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 30.6 | 31.8 | 23.1 | schematic load_net, `load_net_ac` |
 | detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.39 | 0.20 | 0.20 | extracted detector, `det_transfer` |
 | detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.9 | -2.1 | -2.0 | extracted detector, `det_transfer` |
 | TEST settling after TM_SEL turns, to 1 mV, ns | <= 20 | 8.3 | 9.3 | 13.9 | 7.9 | schematic test_mux, `mux_check` |
 
-The rails' power at 2.44 GHz (`pa`, same run): drain 22.1 / 13.7 / 16.3 / 30.6 mW and 1.2 V rail 37.3 / 27.5 /
-27.7 / 48.4 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
-denominator 18.2 / 12.9 / 19.3 / 22.4%. The 1.2 V rail stays over the 30 mW aimed at (listed in
+The rails' power at 2.44 GHz (`pa`, same run): drain 22.3 / 13.6 / 16.2 / 30.8 mW and 1.2 V rail 39.3 / 28.7 /
+28.9 / 50.9 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
+denominator 17.6 / 12.3 / 18.6 / 21.8%. The 1.2 V rail stays over the 30 mW aimed at (listed in
 `signoff/pending`), and the drain is at about 1 V when the switch turns on: the network is kept at its efficiency
 rather than at zero-voltage switching (design failures, entries 27 and 29). The standby figure leaves out the
-control logic, which draws nothing through d_cosim: 40.2 uW clocked at 50 MHz and 0.008 uW with the clock stopped
-(`flow`). The datasheet, `doc/datasheet.md`, takes its tables and plots from `signoff run signoff/anaverra.toml`
-at commit b9491aa outside CI (`make datasheet`), whose figures equal those above to the last digit printed. The
-model's curves over the drain rail, the band and temperature (`doc/model_sweeps.csv`) were written by
-`make sweeps MODEL_RUN=build/signoff/anaverra` from the same run's fits.
+control logic, which draws nothing through d_cosim: 82.9 uW clocked at 50 MHz and 0.020 uW with the clock stopped
+(`flow`). The settling row is met with less room than before: EN now acts two clock edges later, once PWR is taken,
+so pa's windows start 15 ns after BIAS_EN0 instead of 23 ns.
+
+### 2.1 Power steps
+
+PWR[1:0] sets four steps. One `staircase` run a corner, at the corner's own rails, starts at the full step and
+steps PWR down to 0 and back up to 3, one step a 40 ns segment, with pa_ctrl in the run; each step is measured
+over 20 cycles at least 30 ns after its slice's enable edge. The figures are from `signoff sim
+signoff/anaverra.toml staircase --corner C --samples 0` on the committed deck (extracted core; the down pass;
+the up pass reads the same within 0.001 dB).
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output power, steps 3 / 2 / 1 / 0, dBm | 10.37 / 8.23 / 5.93 / 3.71 | 7.19 / 4.26 / 1.50 / -0.98 | 9.26 / 7.00 / 4.64 / 2.35 | 12.52 / 11.05 / 9.36 / 7.52 |
+| drain efficiency, % | 48.9 / 39.5 / 31.0 / 24.3 | 38.5 / 28.8 / 21.5 / 16.2 | 52.0 / 41.9 / 32.8 / 25.4 | 57.9 / 50.2 / 42.0 / 34.3 |
+| drain rail, mW | 22.3 / 16.8 / 12.6 / 9.7 | 13.6 / 9.3 / 6.6 / 4.9 | 16.2 / 11.9 / 8.9 / 6.8 | 30.8 / 25.4 / 20.5 / 16.4 |
+| 1.2 V rail, mW | 39.3 / 21.5 / 14.8 / 11.3 | 28.7 / 15.9 / 11.0 / 8.4 | 28.9 / 16.1 / 11.0 / 8.4 | 50.9 / 28.0 / 19.3 / 14.7 |
+| total DC power, mW | 61.6 / 38.4 / 27.5 / 21.0 | 42.3 / 25.2 / 17.5 / 13.3 | 45.1 / 28.0 / 19.9 / 15.2 | 81.7 / 53.4 / 39.8 / 31.2 |
+| steps 3-2 / 2-1 / 1-0, dB | 2.15 / 2.29 / 2.22 | 2.93 / 2.76 / 2.48 | 2.27 / 2.35 / 2.29 | 1.47 / 1.70 / 1.84 |
+| span, dB | 6.66 | 8.17 | 6.91 | 5.00 |
+| V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.36 / 1.18 | 1.56 / 1.37 | 2.14 / 1.97 |
+| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.42 / 1.59 | 1.17 / 1.04 / 1.08 / 1.18 | 1.16 / 1.18 / 1.24 / 1.37 | 1.87 / 1.81 / 1.82 / 1.97 |
+| vbias of slices 1 to 3, lowest / highest over the three, V | -0.012 / 0.936 | -0.007 / 0.926 | -0.044 / 0.957 | -0.013 / 0.916 |
+| settling after the worst change, ns | 8.0 | 11.7 | 12.1 | 5.5 |
+| deepest dip after a change, dB | 0.38 | 0.33 | 0.69 | 0.24 |
+
+The rows on the staircase: adjacent steps 1.5 to 3.5 dB apart and a span of at least 6 dB at tt, at least 0.5 dB
+apart at every corner, V(D,S) and every slice's V(D,G) at most 3.0 V, and each step within 0.1 dB of its output
+30 ns after the slice's last enable edge. The least step at ss_hot is under 0 dBm and ff_cold's span is 5.0 dB:
+neither has a row, and the trim of the next step takes the steps at every corner as printed here. Into a 3:1 load
+at 315 degrees and 0.88 V (`vswr`, extracted, ff_cold), slice 3 going out reads 2.75 / 2.45 V (V(D,S) / V(D,G)),
+coming back in 2.79 / 2.69 V (the run's worst, on slice 3's gate), and the EN fall (BIAS_EN0 and slices 1 to 3
+first, DRV_EN0 20 ns later) 2.75 / 2.40 V. The EN fall of the circuit before the slices, run the same way on its
+extracted core, gave V(D,G) 2.58 V with the gate at -0.47 V.
+
+### 2.2 Sign-off
 
 The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
-alone on the regrouped netlists, each ending SIGNOFF PASS in that CI run: DRC, LVS and one row each. The planted
-faults are the drawn switch's gate left open (LVS), the hold-node resistor ten times too long (pulldown), the trap
-capacitor drawn 30 um square instead of 21.5 um (model_agree: 0.54 dB at tt and ff_cold) and BIAS_EN raised with
-DRV_EN in pa_ctrl (logic_bench). The trap coil taken from the pi coil's line is not caught on the retuned network,
-since it moves the arm far above the band (ripple 0.23 dB at tt), and is listed in `signoff/pending`. The whole CI run took 21 minutes
-on 8 cores (`.ci/run` 1249 s); a pa run takes 70 to 115 s of CPU on the regrouped core against about 300 s flat.
-The CI run of commit f3416a4 on a clean clone, with the same circuits and benches, took 14 minutes (`make test`
-821 s), with the same verdicts.
+alone on the regrouped netlists: DRC, LVS and one row each. The planted faults, each caught in the run above: the
+drawn switch's gate drop left off one of slice 3's cells (LVS), the hold-node resistor ten times too long
+(pulldown), slice 1's series resistor drawn to slice 0's vbias (least_step_vbias: 157.8 mV at tt against 0.25 mV on the deck of commit ea069a0),
+the trap capacitor drawn 30 um square instead of 21.5 um (model_agree), the trap coil taken from the pi coil's line
+(h2_reject: about 19 dB at every corner against 23.1 dB or more), BIAS_EN raised with DRV_EN in pa_ctrl and PWR
+taken on a single sample (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from the
+sign-off run at commit ea069a0 (`make datasheet`), and the model's sweeps (`doc/model_sweeps.csv`) were written by
+`make sweeps MODEL_RUN=build/signoff/anaverra` from that run's fits. CI_SENTENCE
 
-The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, on the
-regrouped extracted core with pa_ctrl in the run. Output power is at least 7.26 dBm and drain efficiency at least
-38.3% at every crossing and band edge, H2 at most -37.5 dBc, and the switch sees at most 2.71 V into a 3:1 load
-(ff, -40 C, cap wcs, 0.88 V). Standby at ff and 105 C with the low rails is 8.7 uA. Two project rows are missed
-there and listed in `signoff/pending`: the switch's off-state current at ff and 105 C, 0.167 mA against 0.1, after
-three recorded attempts (design failures, entry 17), and the drain at turn-on at ss, -40 C and the high rails,
-1.27 V at 2.4835 GHz against the 1.25 V regression bound.
+The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, before the
+slices, on the regrouped extracted core with pa_ctrl in the run; they were not rerun on the sliced core. Output
+power was at least 7.26 dBm and drain efficiency at least 38.3% at every crossing and band edge, H2 at most -37.5
+dBc, and the switch saw at most 2.71 V into a 3:1 load (ff, -40 C, cap wcs, 0.88 V). Standby at ff and 105 C with
+the low rails was 8.7 uA. Two project rows were missed there and are listed in `signoff/pending`: the switch's
+off-state current at ff and 105 C, 0.167 mA against 0.1, after three recorded attempts (design failures, entry 17),
+and the drain at turn-on at ss, -40 C and the high rails, 1.27 V at 2.4835 GHz against the 1.25 V regression bound.
 
 ## 3. Design
 
