@@ -86,7 +86,9 @@ Xsw    drain gate0 gate1 gate2 gate3 0 switch
 
 .save v(drv0) v(drv1) v(drv2) v(drv3) v(gate0) v(gate1) v(gate2) v(gate3) v(xbias.vbias0)
 + v(bias_en0) v(bias_en1) v(bias_en2) v(bias_en3)
-.tran 2p {tend} 0 2p
+* 5 ps internal steps at most, the pa bench's; the 2 ps output grid is kept for the cycle means
+* (pulldown 4.476 ns and settle 10.141 ns at tt, as with 2 ps steps, in 60% of the time)
+.tran 2p {tend} 0 5p
 
 .control
 set num_threads=1

@@ -206,8 +206,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - One bias branch a slice, each today's branch scaled with its replica, opened by its own bias enable: no
        bias node is shared. The planned fix, one branch shared through a bias switch a slice, was built and failed:
        the hv PMOS that the switch must be rectified the gate's RF and settled slice 3 too slowly (design failures,
-       entry 32). At the least step slice 0's vbias and gate mean move 0.43 and 0.67 mV from the full step's
-       (extracted, tt, ``bias_check``, ``signoff sim``), at most 1.9 and 3.6 mV at ss_cold.
+       entry 32). At the least step slice 0's vbias and gate mean move 0.42 and 0.75 mV from the full step's
+       (extracted, tt, ``bias_check``, ``signoff sim``), at most 1.8 and 3.5 mV at ss_cold.
      - ``least_step_vbias`` and ``least_step_gate`` (``bias_check`` at every corner); the planted fault
        ``bias_slice_shared`` (slice 1's resistor on slice 0's vbias: 157.8 mV at tt on the deck of commit
        ea069a0).

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from test_pa_bench import simulate, with_params
+from test_pa_bench import check_missing_and_garbled_stub, simulate, with_params
 
 STUB = ROOT / "tests" / "cases" / "drv_chain_stub.spice"
 BLOCKS = ("drv_front", "drv_last", "gate_bias", "switch")
@@ -76,9 +76,4 @@ def test_flat_slice_fails(tmp_path):
 
 
 def test_missing_or_garbled_block_fails(tmp_path):
-    figures, text = run(tmp_path, stub="")
-    assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
-    text = STUB.read_text()
-    (tmp_path / "garbled").mkdir()
-    figures, _ = run(tmp_path / "garbled", stub=text[:len(text) // 2])
-    assert not figures
+    check_missing_and_garbled_stub(run, STUB, tmp_path)

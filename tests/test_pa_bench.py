@@ -36,6 +36,16 @@ def simulate(tmp_path, deck, stub):
     return figures, text
 
 
+def check_missing_and_garbled_stub(run, stub, tmp_path):
+    """A deck run with no stub, and with its stub cut in half: neither may print a figure."""
+    figures, text = run(tmp_path, stub="")
+    assert not figures and re.search(r"(?i)error|unknown subckt|could not find", text)
+    text = stub.read_text()
+    (tmp_path / "garbled").mkdir()
+    figures, _ = run(tmp_path / "garbled", stub=text[:len(text) // 2])
+    assert not figures
+
+
 def pa_ctrl_image():
     """Build pa_ctrl's Icarus image for d_cosim (make rtl); fail saying so where it can't be built."""
     image = ROOT / "build" / "rtl" / "pa_ctrl.vvp"

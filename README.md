@@ -124,7 +124,7 @@ run, are in the next table.
 | drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 38.5 | 55.9 | 51.8 | 27.1 | drv_last extracted, `drv_edge` |
 | gate pull-down after loss of drive, worst slice, ns | <= 10 | 4.48 | 5.75 | 5.42 | 3.52 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
 | gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 4.57 | | | | drv_last and switch extracted, `bias_check` (run at ea069a0) |
-| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.43 / 0.67 | 0.81 / 2.45 | 1.90 / 3.61 | 1.32 / 1.28 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
+| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.42 / 0.75 | 0.83 / 2.48 | 1.84 / 3.48 | 1.39 / 1.54 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
 | network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 30.6 | 31.8 | 23.1 | schematic load_net, `load_net_ac` |
 | detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.39 | 0.20 | 0.20 | extracted detector, `det_transfer` |
@@ -182,7 +182,10 @@ the trap capacitor drawn 30 um square instead of 21.5 um (model_agree), the trap
 (h2_reject: about 19 dB at every corner against 23.1 dB or more), BIAS_EN raised with DRV_EN in pa_ctrl and PWR
 taken on a single sample (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from the
 sign-off run at commit ea069a0 (`make datasheet`), and the model's sweeps (`doc/model_sweeps.csv`) were written by
-`make sweeps MODEL_RUN=build/signoff/anaverra` from that run's fits. CI_SENTENCE
+`make sweeps MODEL_RUN=build/signoff/anaverra` from that run's fits. The CI run of commit 34f701a on a clean clone beside the shared folder, with an empty HOME, took 25.1 minutes on 8
+cores (`make test` 1506 s; anaverra's rows 983 s and faults 381 s) and ended SIGNOFF PASS on all four
+configurations; `bias_check` then went to the pa bench's 5 ps step limit (the same figures in 60% of the time). A
+pa run takes about 80 to 100 s of CPU on the sliced, regrouped core, and a staircase run 250 to 340 s.
 
 The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, before the
 slices, on the regrouped extracted core with pa_ctrl in the run; they were not rerun on the sliced core. Output
@@ -233,7 +236,10 @@ taken half-changed, and EN acts only once a step has been taken after reset. EN 
 BIAS_EN0 one clock later; EN falling clears BIAS_EN0 first and DRV_EN0 and DET_EN one clock later. Slices 1 to 3
 change their drive and bias enables on the same clock edge: they come on with BIAS_EN0 straight at the taken step
 (while EN is low the starting step follows PWR) and go off with it, and a PWR change while enabled moves one slice a
-clock edge, the first on the fifth edge after the pins change. The `pa`, `idle` and `staircase` benches run pa_ctrl
+clock edge, the first on the fifth edge after the pins change. The logic bench checks these around the model:
+slices 1 to 3 on and off with BIAS_EN0, drive and bias of a slice on one edge, a step 3 to 0 and back one slice a
+clock, PWR changes with EN low, EN high through reset, and the bits changing a clock apart in both orders (01 to 00
+to 10 must never turn slice 1 off, 10 to 11 to 01 never slice 3 on). The `pa`, `idle` and `staircase` benches run pa_ctrl
 itself in Icarus through ngspice's d_cosim, at 250 MHz, with bridges of 200 ps edges at the 1.2 V rail's levels; the
 flow takes it through the kit's stock OpenROAD flow to a routed block.
 
@@ -299,7 +305,7 @@ The following table lists the folders.
 |---|---|
 | `circuit/` | block subcircuits; `coils/` holds generated coil models |
 | `layout/` | klayout.db scripts of the drawn blocks, and the picture writer |
-| `benches/` | ngspice decks: `pa`, `idle` and block benches; `logic/` holds pa_ctrl's reset test and its bench around the model |
+| `benches/` | ngspice decks: `pa`, `idle`, `staircase`, `vswr`, `standby` and block benches; `logic/` holds pa_ctrl's reset test and its bench around the model |
 | `rtl/` | pa_ctrl, the mode sequencer (SystemVerilog) |
 | `model/` | the Verilog-A model of the PA |
 | `flow/` | pa_ctrl through the stock OpenROAD flow, and its timing script |
