@@ -307,6 +307,50 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        starting step follows the taken PWR, and EN acts only once PWR is taken, so every full-step bench starts at
        the full step. Extracted (``staircase``, ``signoff sim``): at most 12.1 ns (ss_cold), dips at most 0.69 dB.
      - ``step_settle`` (at most 30 ns) at every corner; pa's ``settle``.
+   * - R39
+     - A Class-F variant on today's switch: the extracted drain's 2 pF is 10.9 ohm at 3f and 6.5 ohm at 5f, under
+       the open circuit that Class-F needs at a load of tens of ohms.
+     - serious
+     - Planned for the Class-F variant: a smaller switch (slice 0's 7 cells or a switch of its own) with tanks that
+       take up the drain capacitance; the calculator takes the drain capacitance and refuses a design whose drain
+       impedance at 3f or 5f is under 3 RL. Not built; listed in ``signoff/pending``.
+     - Planned: a calculator test refusing 1.62 pF at 0.8 V and 25 mW; the variant's ``load_net_ac`` printing the
+       drain's impedance at f, 3f and 5f.
+   * - R40
+     - The variant's model rows: the model's fit reads the Class-E ladder's nodes, which a resonator with 3f and
+       5f tanks does not have.
+     - serious
+     - Planned for the Class-F variant: its own model of its network and its own fit, counted in the CI budget.
+       Not built.
+     - Planned: the variant's model bench at tt; a fit test on an AC file with known element values.
+@@R41@@
+@@R42@@
+   * - R43
+     - The macro as ``pa_core`` without the coils: its pins would be the enables, not the datasheet's; the coils'
+       terminals are not its ports; LVS would meet ``pa_core``'s ideal estimates; the runs to the coils add
+       inductance that moves the trap by about 100 MHz.
+     - serious
+     - Planned for the macro: ``pa_ctrl``'s routed block and the load network's capacitors placed with the drawn
+       blocks, the datasheet's pins and the coils' terminals on its edge; LVS against a netlist without coils
+       and estimates; each coil run estimated as inductance and the trap retuned with it. Not built.
+     - Planned: the macro's LVS and LEF checks; ``h2_reject`` and pa's H2 at the band edges with the run
+       inductances.
+   * - R44
+     - Ideal capacitors in the blocks still to be drawn: ``gate_bias`` holds Cbottom0..3 and ``test_mux`` an output
+       estimate, which LVS refuses.
+     - minor
+     - Planned with the drawing of those blocks: the estimates leave the blocks, whose extraction holds the bottom
+       plates. Not built.
+     - Planned: LVS of the ``gate_bias`` and ``test_mux`` configurations.
+   * - R45
+     - The Class-E/F design routine paper prints C5 in its Table III as 0.18 fF; its own resonance relation gives 0.176 pF for 1 nH
+       at 12 GHz, so a test typed from the table fails a correct routine.
+     - minor
+     - Planned for the Class-F routine of the calculator: the known-answer test carries 0.176 pF and says why. Not
+       built.
+     - Planned: the calculator's test against Table III of the Class-E/F design routine paper, with C5
+       at 0.176 pF.
+@@R46@@
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.
