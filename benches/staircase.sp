@@ -26,7 +26,24 @@
 *     segment's window to this one's end) under the lower of the two steps' outputs, in dB as
 *     a positive number, 0 if it never goes under; dip_db: the worst of the six
 *   ton_ns: the full step's last enable edge at start-up (BIAS_EN0, DRV_EN3 or BIAS_EN3)
-* An enable edge later than 1 ns past tsettle before its segment's window fails the run.
+* The detector, read at TEST as the chip's controller reads it (TEST_EN high through the run):
+*   est_sK_dbm: step K's estimate, ((VDET - VREP)/K)^2/100 W with the production test's K,
+*     VDET averaged over step K's window in the down pass, VREP from its own window;
+*     err_sK_db: the estimate minus the step's measured output (signed); vrep_v: VREP
+*   det_err_max_db: the worst |err_sK_db| over the steps whose output is 5 dBm or more; the
+*     full step's output under 5 dBm fails the run
+*   held_step: the controller's choice from the estimates: from the full step, the step
+*     below is taken while its estimate reaches T; the full step is held when even its own
+*     estimate is under T. held_pout_dbm, held_de_pct, held_pdrain_mw, held_p12_mw,
+*     held_pdc_mw: that step's figures from the down pass
+*   held_margin_db: the held step's estimate minus T (negative only when the full step is
+*     held for want of a step reaching T)
+*   under_step: the step under the held one, -1 when step 0 is held; under_margin_db: T minus
+*     under_step's estimate, printed only when that step exists (with step 0 held there is
+*     no step under and no margin: the figure is left out, so a row on it fails there)
+* An enable edge later than 1 ns past tsettle before its segment's window fails the run, as
+* does a TM_SEL or TM_ON edge out of place (below), a detector reading on the wrong side of
+* VREP, or a window the run does not reach.
 * ---------------------------------------------------------------------------
 .param vdd=1.2 vdrain=0.8
 .param fin=2.44e9
@@ -48,7 +65,20 @@
 * the last segment: its enable edge 18 ns after its pin change, then at most 38.6 ns to its
 * window's end
 .csparam tstop={tpin1 + 5*tseg + 58n}
+* test mux timing: TEST_SEL falls trep after the down pass's last PWR change, 0.2 ns after
+* that segment's window ends (182.4 ns); TM_SEL follows on the third clock edge (192.1 ns),
+* and VREP is read over 20 RF cycles from the first cycle at least tmux after that edge
+* (212.3 to 220.5 ns, step 1 of the up pass running). TM_SEL rises at 12.1 ns, 42 ns before
+* the first window. The mux settles in about 8-14 ns (mux_check); tmux allows 20 ns, and a
+* TM_SEL edge later than 1 ns past tmux before its window fails the run.
+.param trep=16.5n
+.csparam tsel_rep={tpin1 + 3*tseg + trep}
+.param tmux=20n
+.csparam tmux={tmux}
 .include ../circuit/pa_core.spice
+* detector gain K, threshold T and hysteresis h
+.include det_cal.inc
+.include power_control.inc
 
 Xpa rfin rfout test vdrain vdd12 0 drv_en0 drv_en1 drv_en2 drv_en3 bias_en0 bias_en1 bias_en2 bias_en3
 + det_en tm_on tm_sel pa_core
@@ -68,12 +98,14 @@ Rrf rf_s rfin 50
 * pa_ctrl drives the enables: Icarus through d_cosim, 250 MHz control clock, rising edges
 * at 0.1 + 4k ns. Reset is released and EN rises at 0.6 ns with PWR = 3 already set: PWR is
 * taken at the 16.1 ns edge, DRV_EN0 and DET_EN follow at 20.1, BIAS_EN0 and slices 1..3
-* at 24.1. Test mode off.
+* at 24.1. TEST_EN and TEST_SEL rise with EN (TM_ON and TM_SEL at 12.1 ns: TEST carries
+* VDET); TEST_SEL falls at tsel_rep (TEST carries VREP from TM_SEL's fall at tmsel_rep).
 Vclk      clk      0 pulse(0 {vdd} 0 200p 200p 1.8n 4n)
 Vrst_n    rst_n    0 pwl(0 0 0.5n 0 0.7n {vdd})
 Ven       en       0 pwl(0 0 0.5n 0 0.7n {vdd})
-Vtest_en  test_en  0 0
-Vtest_sel test_sel 0 0
+Vtest_en  test_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
+.param ts={tpin1 + 3*tseg + trep}
+Vtest_sel test_sel 0 pwl(0 0 0.5n 0 0.7n {vdd} {ts} {vdd} {ts+200p} 0)
 * PWR: 3 from the start, then 2, 1, 0, 1, 2, 3 at tpin1 + k tseg (200 ps edges)
 .param tp1={tpin1} tp2={tpin1 + tseg} tp3={tpin1 + 2*tseg} tp4={tpin1 + 3*tseg}
 + tp5={tpin1 + 4*tseg} tp6={tpin1 + 5*tseg} te=200p
@@ -100,7 +132,7 @@ Rload rfout 0 50
 Rtester test 0 1meg
 Ctester test 0 1p
 
-.save v(rfout) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s)
+.save v(rfout) v(test) v(tm_on) v(tm_sel) v(vdrain) v(vdd12) v(xpa.switch_d) v(xpa.switch_s)
 + v(xpa.gate0) v(xpa.gate1) v(xpa.gate2) v(xpa.gate3)
 + v(xpa.xbias.vbias1) v(xpa.xbias.vbias2) v(xpa.xbias.vbias3)
 + v(drv_en1) v(drv_en2) v(drv_en3) v(bias_en0) v(bias_en1) v(bias_en2) v(bias_en3)
@@ -112,6 +144,10 @@ set num_threads=1
 let per = 1/fin
 let tpt = per/400
 tran $&tpt $&tstop 0 5p
+* run_ok falls to 0 on a window past the run's last point (meas reads such a window short,
+* with no error) or an edge not found (a failed meas leaves the name that reads it stale)
+let t_last = time[length(time) - 1]
+let run_ok = 1
 
 let w1 = 2*pi*fin
 let tw = 20*per
@@ -166,6 +202,10 @@ while j < 7
   let kw[j] = ceil((tnom + tsettle)/per)
   let t0 = kw[j]*per
   let t1 = t0 + tw
+  if t1 > t_last
+    echo "error: segment $&j's window ends past the run"
+    let run_ok = 0
+  end
   meas tran a1_{$&j} integ c1 from=$&t0 to=$&t1
   meas tran b1_{$&j} integ s1 from=$&t0 to=$&t1
   meas tran pdrain_{$&j} avg p_drain from=$&t0 to=$&t1
@@ -179,6 +219,10 @@ while j < 7
   let pdc_j{$&j} = (pd_w + p12_w)*1e3
   let pdrain_j{$&j} = pd_w*1e3
   let p12_j{$&j} = p12_w*1e3
+  * the down pass: VDET at TEST over the same window
+  if j < 4
+    meas tran vdet_{$&j} avg v(test) from=$&t0 to=$&t1
+  end
   * the changing slice's last enable edge, between the PWR pin change and tsettle before the
   * window (1 ns of grace): an edge later than that fails the run
   let tlate = t0 - tsettle + 1e-9
@@ -200,8 +244,16 @@ while j < 7
     meas tran td_{$&j} when v(drv_en{$&k})=$&logic_mid cross=last from=$&tp to=$&tlate
     meas tran tb_{$&j} when v(bias_en{$&k})=$&logic_mid cross=last from=$&tp to=$&tlate
     * (if takes no substituted names)
+    let tdrv = -1
+    let tbias = -1
     let tdrv = td_{$&j}
     let tbias = tb_{$&j}
+    if tdrv < 0
+      let run_ok = 0
+    end
+    if tbias < 0
+      let run_ok = 0
+    end
     let tedge = tdrv
     if tbias > tdrv
       let tedge = tbias
@@ -209,6 +261,36 @@ while j < 7
     let tedge_{$&j} = tedge
   end
   let j = j + 1
+end
+
+* the test mux: TM_ON high from tmux before the first window to the end of the VREP window,
+* TM_SEL high over the down pass's windows (from tmux before the first), its fall on the
+* down pass's last window's end or after and at most 1 ns past tmux before the VREP window,
+* and TM_SEL low over that window. Anything else leaves vrep_v, and so every figure, unset.
+* TM_SEL's nominal fall: the third clock edge (0.1 + 4k ns) after TEST_SEL's
+let tmsel_rep = (ceil((tsel_rep - 0.1e-9)/4e-9) + 2)*4e-9 + 0.1e-9
+let tdet0 = kw[0]*per - tmux
+let tdet1 = kw[3]*per + tw
+let krep = ceil((tmsel_rep + tmux)/per)
+let trep0 = krep*per
+let trep1 = trep0 + tw
+let tsel_late = trep0 - tmux + 1e-9
+meas tran tmon_lo_v min v(tm_on) from=$&tdet0 to=$&trep1
+meas tran tmsel_det_lo_v min v(tm_sel) from=$&tdet0 to=$&tdet1
+meas tran tmsel_fall when v(tm_sel)=$&logic_mid fall=1 from=$&tdet1 to=$&tsel_late
+meas tran tmsel_rep_hi_v max v(tm_sel) from=$&tsel_late to=$&trep1
+meas tran vrep_read avg v(test) from=$&trep0 to=$&trep1
+if trep1 > t_last
+  echo "error: the VREP window ends past the run"
+  let run_ok = 0
+end
+* (gt and lt: a bare > in let reads as a redirect)
+let mux_ok = (tmon_lo_v gt logic_mid) and (tmsel_det_lo_v gt logic_mid) and (tmsel_rep_hi_v lt logic_mid)
++ and (tmsel_fall gt tdet1)
+if mux_ok
+  let vrep_v = vrep_read
+else
+  echo "error: TM_ON or TM_SEL out of place around the detector windows"
 end
 
 * one-cycle fundamentals on the 400-point grid (the figures above are from the raw points);
@@ -329,7 +411,77 @@ if step10_db > step_max_db
 end
 let span_db = pout_s3_dbm - pout_s0_dbm
 
-* one print: a figure that failed to measure leaves every figure unprinted
+* the detector's estimates: step K from segment 3 - K. The amplitude (VDET - VREP)/K is
+* positive for a working detector; a reading on the wrong side of VREP leaves it unset.
+let est = vector(4)
+let pstep = vector(4)
+let k = 0
+while k < 4
+  let j = 3 - k
+  let pstep[k] = pseg[j]
+  * (a reading that fails to measure leaves amp at 0)
+  let amp = 0
+  let amp = (vdet_{$&j} - vrep_v)/kdet
+  if amp > 0
+    let est[k] = 10*log10(amp^2/100/1e-3)
+    let est_s{$&k}_dbm = est[k]
+    let err_s{$&k}_db = est[k] - pseg[j]
+  else
+    echo "error: VDET on the wrong side of VREP at step $&k"
+  end
+  let k = k + 1
+end
+
+* the worst error over the steps of 5 dBm or more; the full step must be one of them
+if pout_s3_dbm >= 5
+  let det_err_max_db = abs(err_s3_db)
+else
+  echo "error: the full step under 5 dBm, no step to judge the detector at"
+end
+let k = 0
+while k < 3
+  if pstep[k] >= 5
+    let ek = abs(err_s{$&k}_db)
+    if ek > det_err_max_db
+      let det_err_max_db = ek
+    end
+  end
+  let k = k + 1
+end
+
+* the held step: from the full step, down while the step below reads T or more
+let held_step = 3
+let going = 1
+while going > 0
+  let going = 0
+  if held_step > 0
+    if est[held_step - 1] >= t_hold_dbm
+      let held_step = held_step - 1
+      let going = 1
+    end
+  end
+end
+let hj = 3 - held_step
+let held_pout_dbm = pseg[hj]
+let held_de_pct = de_j{$&hj}
+let held_pdrain_mw = pdrain_j{$&hj}
+let held_p12_mw = p12_j{$&hj}
+let held_pdc_mw = pdc_j{$&hj}
+let held_margin_db = est[held_step] - t_hold_dbm
+let under_step = held_step - 1
+if under_step >= 0
+  let under_margin_db = t_hold_dbm - est[under_step]
+end
+
+* one print, only with run_ok: a figure that failed to measure leaves every figure
+* unprinted; under_margin_db joins it only when there is a step under the held one
+set under = ""
+if under_step >= 0
+  set under = "under_margin_db"
+end
+if run_ok < 1
+  echo "error: a window past the run or an edge not found; no figure printed"
+else
 print pout_s3_dbm pout_s2_dbm pout_s1_dbm pout_s0_dbm pout_up_s1_dbm pout_up_s2_dbm pout_up_s3_dbm
 + de_s3_pct de_s2_pct de_s1_pct de_s0_pct pdc_s3_mw pdc_s2_mw pdc_s1_mw pdc_s0_mw
 + pdrain_s3_mw pdrain_s2_mw pdrain_s1_mw pdrain_s0_mw p12_s3_mw p12_s2_mw p12_s1_mw p12_s0_mw
@@ -338,5 +490,9 @@ print pout_s3_dbm pout_s2_dbm pout_s1_dbm pout_s0_dbm pout_up_s1_dbm pout_up_s2_
 + vbias1_lo_v vbias1_hi_v vbias2_lo_v vbias2_hi_v vbias3_lo_v vbias3_hi_v
 + settle_ns settle_d2_ns settle_d1_ns settle_d0_ns settle_u1_ns settle_u2_ns settle_u3_ns
 + dip_db dip_d2_db dip_d1_db dip_d0_db dip_u1_db dip_u2_db dip_u3_db ton_ns
++ est_s3_dbm est_s2_dbm est_s1_dbm est_s0_dbm err_s3_db err_s2_db err_s1_db err_s0_db vrep_v
++ det_err_max_db held_step held_pout_dbm held_de_pct held_pdrain_mw held_p12_mw held_pdc_mw
++ held_margin_db under_step $under
+end
 .endc
 .end

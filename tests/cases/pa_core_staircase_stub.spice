@@ -11,6 +11,12 @@
 * tkick; slice 0's gate at 0.3 V, slice K's at 0.3 V + ofsK.
 * Each slice's bias node vbiasK (in Xbias, as in pa_core) rests at vbK, with one dip to lowK
 * at tlowK and one peak to highK at thighK, 1 ns each.
+* Detector: VREP at vrep0; VDET is vrep0 plus kstub times the lagged amplitude (no dips, no
+* gain) times 10^(derrK/20) while step K runs (K = the count of DRV_EN1..3 high), so that a
+* reading with kstub equal to the bench's K estimates step K derrK dB over its output.
+* TEST: VDET while TM_ON and TM_SEL are high, VREP while TM_ON is high and TM_SEL low, 0
+* while TM_ON is low (swap = 1 gives VREP and VDET the other way round), through a
+* first-order lag tmuxs.
 .param fstub=2.44e9 venf=1.2 amp0=0.2 amp1=0.1 amp2=0.2 amp3=0.5
 + tau0=1n tau1=1n tau2=1n tau3=1n ddipA=0 tdipA=75n ddipB=0 tdipB=155n gain=1 tgain=183.5n
 + gd0=0.004 gd1=0.002 gd2=0.004 gd3=0.01 g120=0.001 g121=0.0005 g122=0.001 g123=0.002
@@ -18,6 +24,7 @@
 + vb1=0.8 low1=-0.2 tlow1=100n high1=1.0 thigh1=110n
 + vb2=0.8 low2=-0.3 tlow2=160n high2=1.1 thigh2=170n
 + vb3=0.8 low3=-0.4 tlow3=220n high3=1.2 thigh3=230n
++ vrep0=0.55 kstub=-0.35 derr0=0 derr1=0 derr2=0 derr3=0 tmuxs=2n swap=0
 .subckt pa_core RFIN RFOUT TEST VDRAIN VDD12 VSS DRV_EN0 DRV_EN1 DRV_EN2 DRV_EN3
 + BIAS_EN0 BIAS_EN1 BIAS_EN2 BIAS_EN3 DET_EN TM_ON TM_SEL
 
@@ -54,7 +61,14 @@ Vgate3 gate3 VSS {0.3 + ofs3}
 
 Xbias VSS pa_stub_bias
 
-Vtest TEST VSS 0
+* detector and test mux
+Bdet vdet VSS v = vrep0 + kstub*(v(e0) + v(e1) + v(e2) + v(e3))
++ *pow(10, (v(DRV_EN3) > venf/2 ? derr3 : v(DRV_EN2) > venf/2 ? derr2 : v(DRV_EN1) > venf/2 ? derr1 : derr0)/20)
+Bsel sel VSS v = swap > 0.5 ? (v(TM_SEL) > venf/2 ? 0 : 1) : (v(TM_SEL) > venf/2 ? 1 : 0)
+Bmux mux VSS v = v(TM_ON) > venf/2 ? (v(sel) > 0.5 ? v(vdet) : vrep0) : 0
+Rmux mux mux_lag 1k
+Cmux mux_lag VSS {tmuxs/1k}
+Btest TEST VSS v = v(mux_lag)
 .ends pa_core
 
 * the bias nodes, named as in gate_bias
