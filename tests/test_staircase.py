@@ -93,9 +93,11 @@ def test_known_answer(tmp_path):
     assert figures["ton_ns"] == pytest.approx(24.2, abs=0.02)
 
 
+# (the full step at 5 dBm or more, 0.56 V: under it the run fails, having no step to judge
+# the detector at)
 @pytest.mark.parametrize("amps, least, greatest", [
     ((0.2, 0.1, 0.2, 0.5), "step10_db", "step32_db"),
-    ((0.1, 0.1, 0.15, 0.15), "step32_db", "step10_db"),
+    ((0.2, 0.2, 0.3, 0.3), "step32_db", "step10_db"),
     ((0.2, 0.05, 0.35, 0.4), "step10_db", "step21_db"),
 ])
 def test_spacing_least_and_greatest_in_both_orders(tmp_path, amps, least, greatest):
@@ -109,9 +111,9 @@ def test_spacing_least_and_greatest_in_both_orders(tmp_path, amps, least, greate
 
 
 def test_step_the_wrong_way_reads_negative(tmp_path):
-    # slice 3 taking output away: step 3 under step 2
-    figures, _ = run(tmp_path, amp3=-0.2)
-    assert figures["step32_db"] == pytest.approx(20 * math.log10(0.3 / 0.5), abs=0.02)
+    # slice 3 taking output away: step 3 under step 2, at 5.6 dBm
+    figures, _ = run(tmp_path, amp0=0.4, amp1=0.2, amp2=0.4, amp3=-0.4)
+    assert figures["step32_db"] == pytest.approx(20 * math.log10(0.6 / 1.0), abs=0.02)
     assert figures["step_min_db"] == pytest.approx(figures["step32_db"], abs=1e-6)
 
 
