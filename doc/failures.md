@@ -339,3 +339,14 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 
 - **Fix:** slices of 7, 3, 6 and 16 cells. The staircase bench measures the steps as built at every corner, with
   pa_ctrl in the run.
+
+## 34. Staircase printed figures from a late edge or a short run
+- **Failed:** on the staircase's stub core, PWR's fifth change made 8 ns late still printed every figure, with
+  settle_u2_ns at 51.4 ns read from the previous segment's edge. A run cut to 280 ns printed pout_up_s3_dbm as -inf.
+- **Cause:** a failed `meas` keeps the value of the name it would set, so the edge read for a segment could be the
+  segment before's. A window that runs past the end of the run is measured by ngspice over the part that exists,
+  with no error.
+- **Fix:** each edge read starts from a placeholder that fails the run when left, every window's end is checked
+  against the run's last point, and the single print happens only when both checks pass. The same guards hold the
+  detector reads added for the held step (TM_ON, TM_SEL and the VREP window). `tests/test_staircase.py` has a late
+  edge in the up pass and a VREP window past the run, and both print nothing.
