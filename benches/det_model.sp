@@ -5,7 +5,8 @@
 * RFOUT driven by a 2.44 GHz sine through 50 ohm into 50 ohm, its peak stepped
 * 0, 0.3, 0.6, 0.9, 1.2, 1.5 V; VDET and VREP read at the hold capacitors as
 * the mean over the last 6 whole cycles of each step (first step 24 cycles
-* from the enabled operating point, then 15 cycles each).
+* from the enabled operating point, then 15 cycles each), and the block's 1.2 V rail
+* current idet_cN (mA) over the same windows.
 .param vdd=1.2
 .param fc=2.44g period={1/fc}
 .param t1={24*period} t2={t1+15*period} t3={t2+15*period} t4={t3+15*period}
@@ -29,7 +30,7 @@ Rload rfout 0 50
 Venable det_en 0 {vdd}
 Xdet rfout vdet vrep det_en vdd12 0 detector
 
-.save v(vdet) v(vrep)
+.save v(vdet) v(vrep) i(Vsupply)
 .control
 set num_threads=1
 tran 2p 41n 0 2p
@@ -40,8 +41,11 @@ foreach n 24 39 54 69 84 99
   let t_start = t_end - 6*p
   meas tran vdet_at avg v(vdet) from=$&t_start to=$&t_end
   meas tran vrep_at avg v(vrep) from=$&t_start to=$&t_end
+  meas tran isupply_at avg i(Vsupply) from=$&t_start to=$&t_end
+  let idet_at = -isupply_at*1e3
   echo "vdet_c$n = $&vdet_at"
   echo "vrep_c$n = $&vrep_at"
+  echo "idet_c$n = $&idet_at"
 end
 .endc
 .end

@@ -6,6 +6,9 @@
 * input frequency; the band edges are 2.400 and 2.4835 GHz
 .param fin=2.44e9
 .csparam fin={fin}
+* power step at PWR[1:0], 3 the full step (the model bench also runs 0, the least);
+* not named pwr, which is numparam's power function
+.param pwr_step=3
 * strap: 1 keeps pa_core's estimated metal resistance, 1e-6 takes it out (make crossings compares them)
 .param strap=1
 .csparam strap={strap}
@@ -14,7 +17,7 @@
 .include ../circuit/pa_core.spice
 .include det_cal.inc
 
-* the full step: every slice's drive and bias enable from pa_ctrl, PWR = 3
+* every slice's drive and bias enable from pa_ctrl, at the step of pwr_step
 Xpa rfin rfout test vdrain vdd12 0 drv_en drv_en1 drv_en2 drv_en3 bias_en bias_en1 bias_en2 bias_en3
 + det_en tm_on tm_sel pa_core
 
@@ -41,9 +44,9 @@ Vrst_n    rst_n    0 pwl(0 0 0.5n 0 0.7n {vdd})
 Ven       en       0 pwl(0 0 0.5n 0 0.7n {vdd} 57.9n {vdd} 58.1n 0)
 Vtest_en  test_en  0 pwl(0 0 0.5n 0 0.7n {vdd})
 Vtest_sel test_sel 0 pwl(0 0 0.5n 0 0.7n {vdd} 45.9n {vdd} 46.1n 0)
-* PWR = 3, the full step, set before reset is released
-Vpwr1     pwr1     0 {vdd}
-Vpwr0     pwr0     0 {vdd}
+* PWR[1:0] from pwr_step, set before reset is released
+Vpwr1     pwr1     0 {pwr_step >= 2 ? vdd : 0}
+Vpwr0     pwr0     0 {(pwr_step == 1 || pwr_step == 3) ? vdd : 0}
 
 * bridges: threshold at mid-rail in, 200 ps edges and the 1.2 V rail's levels out;
 * XSPICE's 1 ns default delays are set to 1 ps

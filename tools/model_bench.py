@@ -3,9 +3,11 @@
 # model_bench.py  command bench `model`: Verilog-A model against transistors
 # ---------------------------------------------------------------------------
 """At one corner (signoff's SIGNOFF_* environment): fit the model from the
-block benches, run it at 2.44 GHz, over the band and over the drain rail, run
-the whole-circuit pa deck, and print ripple_db and pout_err_db with the fitted
-parameters and both output powers as 'name = number' lines."""
+block benches, run it at each power step at 2.44 GHz and the full step over the
+band and the drain rail, choose the held step from its detector, then run the
+whole-circuit pa deck at the full step and the least, one after another, and
+print ripple_db, pout_err_db, pout_err_least_db and p12_err_pct with the fitted
+parameters and both sides' figures as 'name = number' lines."""
 
 import math
 import os
@@ -23,24 +25,48 @@ BAND_POINTS = 12
 RAIL = (0.72, 0.88)
 RAIL_POINTS = 9
 FIN = 2.44
+STEPS = (0, 1, 2, 3)
+FULL, LEAST = 3, 0
 
 
-def model_deck(card, temp, vdd, vdrain, fin=FIN, band=BAND, band_points=BAND_POINTS, rail=RAIL,
-               rail_points=RAIL_POINTS):
-    """The model with pa.sp's drain rail (0.5 ohm) and drive: 2.44 GHz, band and rail sweeps.
-    Each sweep is written as rows of 'f vdrain pout idc vdet vrep' to a file of its own."""
+def enables(step):
+    """Slice k's drive and bias enable nodes: on (vdd) up to the step, off above it."""
+    if step not in STEPS:
+        raise FitError(f"no power step {step}")
+    return " ".join(f"en{k}" if k <= step else "0" for k in STEPS)
+
+
+def model_deck(card, temp, vdd, vdrain, step=FULL, fin=FIN, sweeps=True, band=BAND, band_points=BAND_POINTS,
+               rail=RAIL, rail_points=RAIL_POINTS):
+    """The model with pa.sp's rails (0.5 ohm) and drive at one step: 2.44 GHz and, with sweeps,
+    the band and drain rail sweeps, each written as rows of
+    'f vdrain pout idc vdet vrep vdrain_pin i12' to a file of its own."""
     band_step = (band[1] - band[0])/(band_points - 1)
     rail_step = (rail[1] - rail[0])/(rail_points - 1)
-    return f"""* model: anaverra_pa Verilog-A model at one corner
+    on = enables(step)
+    sweep_lines = f"""dc Vfreq {band[0]} {band[1] + band_step/2} {band_step}
+let idc = -i(vdrain_src)
+let i12 = -i(vdd12_src)
+let fin = v(freq)
+let vdr = v(vdrain_s)
+wrdata band.txt fin vdr v(pout) idc v(vdet) v(vrep) v(vdrain) i12
+dc Vdrain_src {rail[0]} {rail[1] + rail_step/2} {rail_step}
+let idc = -i(vdrain_src)
+let i12 = -i(vdd12_src)
+let fin = v(freq)
+let vdr = v(vdrain_s)
+wrdata rail.txt fin vdr v(pout) idc v(vdet) v(vrep) v(vdrain) i12
+""" if sweeps else ""
+    return f"""* model: anaverra_pa Verilog-A model at one corner, power step {step}
 .temp {temp}
 Vdrain_src vdrain_s 0 {vdrain}
 Rdrain     vdrain_s vdrain 0.5
+Vdd12_src  vdd12_s 0 {vdd}
+Rdd12      vdd12_s vdd12 0.5
 Vdrive drive 0 {vdd}
 Vfreq  freq  0 {fin}
-Vdd12  vdd12 0 {vdd}
-Ven    en    0 {vdd}
-Rtester test 0 1meg
-N1 drive vdrain freq vdd12 en en en en en pout vdet vrep test {model_fit.MODEL_NAME}
+{"".join(f"Ven{k} en{k} 0 {vdd}" + chr(10) for k in STEPS if k <= step)}Rtester test 0 1meg
+N1 drive vdrain freq vdd12 {on} {on} en0 en0 en0 pout vdet vrep test {model_fit.MODEL_NAME}
 {card}
 .control
 set num_threads=1
@@ -48,27 +74,19 @@ set wr_singlescale
 op
 let pout_dbm = 10*log10(v(pout)/1e-3)
 let idc_ma = -1e3*i(vdrain_src)
-let de_pct = 100*v(pout)/(v(vdrain)*idc_ma*1e-3)
+let i12_ma = -1e3*i(vdd12_src)
+let pdrain_mw = v(vdrain)*idc_ma
+let p12_mw = v(vdd12)*i12_ma
+let de_pct = 100*v(pout)/(pdrain_mw*1e-3)
 let vdet_v = v(vdet)
 let vrep_v = v(vrep)
-print pout_dbm idc_ma de_pct vdet_v vrep_v
-dc Vfreq {band[0]} {band[1] + band_step/2} {band_step}
-let idc = -i(vdrain_src)
-let fin = v(freq)
-let vdr = v(vdrain_s)
-wrdata band.txt fin vdr v(pout) idc v(vdet) v(vrep) v(vdrain)
-dc Vdrain_src {rail[0]} {rail[1] + rail_step/2} {rail_step}
-let idc = -i(vdrain_src)
-let fin = v(freq)
-let vdr = v(vdrain_s)
-wrdata rail.txt fin vdr v(pout) idc v(vdet) v(vrep) v(vdrain)
-.endc
+print pout_dbm idc_ma i12_ma pdrain_mw p12_mw de_pct vdet_v vrep_v
+{sweep_lines}.endc
 .end
 """
 
-
 def read_sweep(path):
-    """Rows of (fin_ghz, vdrain_v, pout_w, idc_a, vdet_v, vrep_v, vdrain_pin_v) from a wrdata file."""
+    """Rows of (fin_ghz, vdrain_v, pout_w, idc_a, vdet_v, vrep_v, vdrain_pin_v, i12_a) from a wrdata file."""
     path = Path(path)
     if not path.exists():
         raise FitError(f"{path} is missing")
@@ -81,27 +99,30 @@ def read_sweep(path):
             numbers = [float(x) for x in values]
         except ValueError:
             raise FitError(f"{path}: unreadable row {line!r}") from None
-        # the sweep value first (wr_singlescale), then the seven vectors
+        # the sweep value first (wr_singlescale), then the eight vectors
         numbers = numbers[1:]
-        if len(numbers) != 7 or not all(math.isfinite(x) for x in numbers):
-            raise FitError(f"{path}: row {line!r} is not seven finite values")
+        if len(numbers) != 8 or not all(math.isfinite(x) for x in numbers):
+            raise FitError(f"{path}: row {line!r} is not eight finite values")
         rows.append(tuple(numbers))
     if len(rows) < 2:
         raise FitError(f"{path}: fewer than two rows")
     return rows
 
 
-def run_model(card, folder, temp, vdd, vdrain):
-    """Model figures at 2.44 GHz, and the band and rail sweeps."""
+MODEL_FIGURES = ("pout_dbm", "idc_ma", "i12_ma", "pdrain_mw", "p12_mw", "de_pct", "vdet_v", "vrep_v")
+
+
+def run_model(card, folder, temp, vdd, vdrain, step=FULL, fin=FIN, sweeps=True):
+    """Model figures at one step and frequency, with the band and rail sweeps if asked."""
     if not OSDI.exists():
         raise FitError(f"{OSDI} is missing: run make model")
     folder = Path(folder)
-    log = model_fit.run_deck(model_deck(card, temp, vdd, vdrain), folder, extra_osdi=[OSDI])
-    found = figures(log)
-    pout_dbm, idc_ma, de_pct, vdet, vrep = need(found, ("pout_dbm", "idc_ma", "de_pct", "vdet_v", "vrep_v"),
-                                                "model")
-    return {"pout_dbm": pout_dbm, "idc_ma": idc_ma, "de_pct": de_pct, "vdet_v": vdet, "vrep_v": vrep,
-            "band": read_sweep(folder / "band.txt"), "rail": read_sweep(folder / "rail.txt")}
+    log = model_fit.run_deck(model_deck(card, temp, vdd, vdrain, step, fin, sweeps), folder, extra_osdi=[OSDI])
+    result = dict(zip(MODEL_FIGURES, need(figures(log), MODEL_FIGURES, f"model at step {step}")))
+    if sweeps:
+        result["band"] = read_sweep(folder / "band.txt")
+        result["rail"] = read_sweep(folder / "rail.txt")
+    return result
 
 
 def ripple_db(rows):
@@ -112,12 +133,65 @@ def ripple_db(rows):
     return 10*math.log10(max(powers)/min(powers))
 
 
-def run_pa(header, netlist, folder, vdrain):
-    """The whole-circuit pa deck as signoff assembles it, at 2.44 GHz and the corner's rails."""
-    deck = model_fit.assemble(model_fit.BENCHES / "pa.sp", header, netlist, {"vdrain": vdrain, "fin": 2.44e9})
+# -- the controller's held step ------------------------------------------------------
+
+def csparam(path, name):
+    """A .csparam value of an include file."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing")
+    match = re.search(r"^\.csparam\s+" + name + r"\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    if not match:
+        raise FitError(f"{path}: no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise FitError(f"{path}: unreadable {name}") from None
+
+
+def control_constants():
+    """K of the detector's calibration, the threshold T and the hysteresis h."""
+    return {"kdet": csparam(model_fit.BENCHES / "det_cal.inc", "kdet"),
+            "t_hold_dbm": csparam(model_fit.BENCHES / "power_control.inc", "t_hold_dbm"),
+            "h_hyst_db": csparam(model_fit.BENCHES / "power_control.inc", "h_hyst_db")}
+
+
+def estimate_dbm(vdet, vrep, kdet):
+    """The production test's reading: ((VDET - VREP)/K)^2 into 100 ohm (twice 50), in dBm."""
+    watts = ((vdet - vrep)/kdet)**2/100
+    if watts <= 0:
+        raise FitError("the detector reads no output")
+    return 10*math.log10(watts/1e-3)
+
+
+def held_step(estimates, t_hold):
+    """The lowest step whose estimate reaches T; the full step where none does.
+    estimates maps each step to its estimate in dBm."""
+    if set(estimates) != set(STEPS):
+        raise FitError(f"estimates for steps {sorted(estimates)}, not {list(STEPS)}")
+    reaching = [step for step in STEPS if estimates[step] >= t_hold]
+    return min(reaching) if reaching else FULL
+
+
+def worst_pct(pairs):
+    """The worst relative error of (model, transistors) pairs, in percent of the transistors."""
+    errors = []
+    for model, transistors in pairs:
+        if transistors <= 0:
+            raise FitError("the transistors' figure is not positive")
+        errors.append(100*abs(model - transistors)/transistors)
+    return max(errors)
+
+
+# -- whole circuit --------------------------------------------------------------------
+
+def run_pa(header, netlist, folder, vdrain, step=FULL):
+    """The whole-circuit pa deck as signoff assembles it, at 2.44 GHz, the corner's rails and a step."""
+    deck = model_fit.assemble(model_fit.BENCHES / "pa.sp", header, netlist,
+                              {"vdrain": vdrain, "fin": 2.44e9, "pwr_step": step})
     found = figures(model_fit.run_deck(deck, folder, timeout=3600))
-    pout_dbm, de_pct = need(found, ("pout_dbm", "de_pct"), "pa")
-    return {"pout_dbm": pout_dbm, "de_pct": de_pct}
+    pout_dbm, de_pct, pdrain_w, p12_w = need(found, ("pout_dbm", "de_pct", "pdrain_w", "p12_w"), f"pa at step {step}")
+    return {"pout_dbm": pout_dbm, "de_pct": de_pct, "pdrain_mw": 1e3*pdrain_w, "p12_mw": 1e3*p12_w}
 
 
 def environment():
@@ -128,26 +202,52 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def model_steps(card, folder, temp, vdd, vdrain, constants):
+    """The model at every step, each step's detector estimate, and the held step."""
+    steps = {}
+    for step in STEPS:
+        steps[step] = run_model(card, Path(folder) / f"step{step}", temp, vdd, vdrain, step, sweeps=step == FULL)
+        steps[step]["est_dbm"] = estimate_dbm(steps[step]["vdet_v"], steps[step]["vrep_v"], constants["kdet"])
+    held = held_step({step: steps[step]["est_dbm"] for step in STEPS}, constants["t_hold_dbm"])
+    return steps, held
+
+
 def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         temp, vdd, vdrain = (float(env[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDRAIN"))
+        constants = control_constants()
         params = model_fit.fit_corner(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "fit", temp, vdd,
                                       vdrain)
         card = model_fit.model_card(params)
         (folder / "model_card.inc").write_text(card)
         for key, value in params.items():
             print(f"fit_{key} = {value:.6g}")
-        model = run_model(card, folder / "model", temp, vdd, vdrain)
-        print(f"model_pout_dbm = {model['pout_dbm']:.4f}")
-        print(f"model_de_pct = {model['de_pct']:.3f}")
-        print(f"model_idc_ma = {model['idc_ma']:.4f}")
-        print(f"ripple_db = {ripple_db(model['band']):.4f}")
-        pa = run_pa(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "pa", vdrain)
-        print(f"pa_pout_dbm = {pa['pout_dbm']:.4f}")
-        print(f"pa_de_pct = {pa['de_pct']:.3f}")
-        print(f"pout_err_db = {abs(model['pout_dbm'] - pa['pout_dbm']):.4f}")
+
+        steps, held = model_steps(card, folder / "model", temp, vdd, vdrain, constants)
+        for step in STEPS:
+            print(f"model_pout_s{step}_dbm = {steps[step]['pout_dbm']:.4f}")
+            print(f"model_est_s{step}_dbm = {steps[step]['est_dbm']:.4f}")
+            print(f"model_pdrain_s{step}_mw = {steps[step]['pdrain_mw']:.4f}")
+            print(f"model_p12_s{step}_mw = {steps[step]['p12_mw']:.4f}")
+            print(f"model_de_s{step}_pct = {steps[step]['de_pct']:.3f}")
+        print(f"model_held_step = {held}")
+        print(f"model_pout_dbm = {steps[FULL]['pout_dbm']:.4f}")
+        print(f"ripple_db = {ripple_db(steps[FULL]['band']):.4f}")
+
+        # whole circuit at the full step, then the least
+        pa = {}
+        for step, name in ((FULL, "pa"), (LEAST, "pa_least")):
+            pa[step] = run_pa(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / name, vdrain, step)
+            for key in ("pout_dbm", "de_pct", "pdrain_mw", "p12_mw"):
+                print(f"pa_{key.replace('_', f'_s{step}_', 1)} = {pa[step][key]:.4f}")
+        print(f"pout_err_db = {abs(steps[FULL]['pout_dbm'] - pa[FULL]['pout_dbm']):.4f}")
+        print(f"pout_err_least_db = {abs(steps[LEAST]['pout_dbm'] - pa[LEAST]['pout_dbm']):.4f}")
+        for step, name in ((FULL, "full"), (LEAST, "least")):
+            print(f"p12_err_{name}_pct = {worst_pct([(steps[step]['p12_mw'], pa[step]['p12_mw'])]):.3f}")
+            print(f"pdrain_err_{name}_pct = {worst_pct([(steps[step]['pdrain_mw'], pa[step]['pdrain_mw'])]):.3f}")
+        print(f"p12_err_pct = {worst_pct([(steps[step]['p12_mw'], pa[step]['p12_mw']) for step in (FULL, LEAST)]):.3f}")
     except (FitError, OSError) as err:
         print(f"model_bench: {err}", file=sys.stderr)
         return 1

@@ -3,9 +3,11 @@
 # model_fit.py  Verilog-A model parameters from the block simulations
 # ---------------------------------------------------------------------------
 """Parameters of model/anaverra_pa.va at one corner, from block benches only:
-switch_rc (Ron, its gate slope, Coss), drv_edge (duty, gate levels, edges),
-load_net_ac (the network's element values, least squares over 2.3-2.6 GHz)
-and det_model (detector gain, intercept, floor, replica level).
+switch_steps (each step's channel: R0 and its saturation, the threshold, Coss),
+drv_steps (duty, gate levels, edges, and each step's 1.2 V rail current of the
+driver and the gate bias), load_net_ac (the network's element values, least
+squares over 2.3-2.6 GHz) and det_model (the detector's transfer from no
+output to 1.5 V peak, replica level, rail current).
 
     python3 tools/model_fit.py --header H --netlist N --dir D [--out card.inc]
 
@@ -176,20 +178,98 @@ def switch_fit(ron_high, ron_low, vg_high, vg_low):
     return {"ron": ron_high, "vth": vth}
 
 
-def channel_fit(ron_low_v, ron_high_v, v_low=0.05, v_high=0.2):
-    """vk of Ron(V) = Ron0/(1 - V/vk) from Ron at two drain voltages at the same gate level."""
-    if min(ron_low_v, ron_high_v) <= 0 or v_high <= v_low:
-        raise FitError("switch: Ron must be positive and the drain voltages ordered")
-    if ron_high_v <= ron_low_v:
-        raise FitError("switch: Ron does not rise with the drain voltage")
-    return {"vk": (v_high*ron_high_v - v_low*ron_low_v)/(ron_high_v - ron_low_v), "vron": v_low}
+STEPS = (0, 1, 2, 3)
+CHANNEL_MV = (50, 200, 500, 1000)
 
 
-def drive_fit(found):
+def channel_fit(volts, amps, tolerance=0.03):
+    """R0, Isat and n of I = (V/R0)/(1 + (V/(R0 Isat))^n)^(1/n) through the I-V points:
+    for each n, (V/I)^n = R0^n + (V/Isat)^n is a straight line in V^n; the n whose line
+    misses the points least. The inverse is the model's R(I) = R0/(1 - (I/Isat)^n)^(1/n)."""
+    volts, amps = np.asarray(volts, float), np.asarray(amps, float)
+    if volts.size < 3 or volts.size != amps.size:
+        raise FitError("switch: at least three I-V points are needed")
+    if np.any(volts <= 0) or np.any(amps <= 0) or np.any(np.diff(volts) <= 0):
+        raise FitError("switch: drain voltages and currents must be positive, voltages rising")
+    if np.any(np.diff(amps) <= 0):
+        raise FitError("switch: the current does not rise with the drain voltage")
+    best = None
+    for n in np.arange(1.0, 4.0001, 0.01):
+        slope_n, intercept = np.polyfit(volts**n, (volts/amps)**n, 1)
+        if intercept <= 0 or slope_n <= 0:
+            continue
+        r0, isat = float(intercept**(1/n)), float(slope_n**(-1/n))
+        worst = float(np.max(np.abs(channel_current(volts, r0, isat, n)/amps - 1)))
+        if best is None or worst < best[0]:
+            best = (worst, r0, isat, float(n))
+    if best is None or best[0] > tolerance:
+        raise FitError("switch: the channel's I-V does not follow the saturating form")
+    worst, r0, isat, n = best
+    return {"r0": r0, "isat": isat, "n": n, "worst": worst}
+
+
+def channel_current(volts, r0, isat, n):
+    volts = np.asarray(volts, float)
+    return (volts/r0)/(1 + (volts/(r0*isat))**n)**(1/n)
+
+
+def switch_steps_fit(found, vg_high, vg_low):
+    """Each step's R0 and Isat at the gate's high level, the saturation's n (full step),
+    the threshold from R0 at two gate levels, and Isat's power of the overdrive."""
+    volts = np.array(CHANNEL_MV)/1e3
+    params = {}
+    for step in STEPS:
+        amps = np.array(need(found, [f"i{step}_{mv}" for mv in CHANNEL_MV], "switch_steps"))/1e3
+        channel = channel_fit(volts, amps)
+        params[f"ron{step}"] = channel["r0"]
+        params[f"isat{step}"] = channel["isat"]
+        if step == STEPS[-1]:
+            full = channel
+    low = channel_fit(volts, np.array(need(found, [f"ilow_{mv}" for mv in CHANNEL_MV], "switch_steps"))/1e3)
+    params["nsat"] = full["n"]
+    params.update(switch_fit(full["r0"], low["r0"], vg_high, vg_low))
+    del params["ron"]
+    if low["isat"] >= full["isat"]:
+        raise FitError("switch: Isat does not rise with the gate voltage")
+    params["asat"] = math.log(full["isat"]/low["isat"])/math.log((vg_high - params["vth"])/(vg_low - params["vth"]))
+    (coss_pf,) = need(found, ("coss_pf",), "switch_steps")
+    params["coss"] = coss_pf*1e-12
+    return params
+
+
+def step_drive_fit(found):
+    """Each step's gate duty and levels (slice 0's gate; the rail droops less at the lower steps)."""
+    params = {}
+    for step in STEPS:
+        duty_pct, vhi, vlo = need(found, (f"duty{step}_pct", f"vhi{step}_v", f"vlo{step}_v"), "drv_steps")
+        if not 0 < duty_pct < 100 or vhi <= vlo:
+            raise FitError(f"drv_steps: duty or gate levels out of range at step {step}")
+        params[f"duty{step}"] = duty_pct/100
+        params[f"vghi{step}"] = vhi
+        params[f"vglo{step}"] = vlo
+    return params
+
+
+def rail_fit(found):
+    """Each step's 1.2 V rail current: drv_front with drv_last (drive), and gate_bias."""
+    params = {}
+    for step in STEPS:
+        front, last, bias = need(found, (f"ifront{step}_ma", f"ilast{step}_ma", f"ibias{step}_ma"), "drv_steps")
+        if min(front, last, bias) <= 0:
+            raise FitError(f"drv_steps: a block draws no current at step {step}")
+        params[f"idrv{step}"] = (front + last)*1e-3
+        params[f"ibias{step}"] = bias*1e-3
+    for name in ("idrv", "ibias"):
+        if any(params[f"{name}{step + 1}"] <= params[f"{name}{step}"] for step in STEPS[:-1]):
+            raise FitError(f"drv_steps: the {name} current does not rise with the step")
+    return params
+
+
+def drive_fit(found, where="drv_steps"):
     duty_pct, vlo, vhi, edge_ps, gmean = need(found, ("duty_pct", "vgate_lo_v", "vgate_hi_v", "edge_ps", "gmean"),
-                                              "drv_edge")
+                                              where)
     if not 0 < duty_pct < 100 or vhi <= vlo:
-        raise FitError("drv_edge: duty or gate levels out of range")
+        raise FitError(f"{where}: duty or gate levels out of range")
     # 20-80 % edge to the full swing of a linear ramp
     return {"duty": duty_pct/100, "vg_lo": vlo, "vg_hi": vhi, "vg_mean": gmean, "t_edge": edge_ps*1e-12/0.6}
 
@@ -305,19 +385,27 @@ DET_STEPS = ((24, 0.0), (39, 0.3), (54, 0.6), (69, 0.9), (84, 1.2), (99, 1.5))
 
 
 def detector_fit(found):
-    """Floor at no output, gain K and intercept over 0.6-1.2 V peak, replica level."""
+    """VDET - VREP at each RFOUT peak of the table (the first, no output, is the floor),
+    and the replica level."""
     amps, diffs, reps = [], [], []
     for cycles, amp in DET_STEPS:
         vdet, vrep = need(found, (f"vdet_c{cycles}", f"vrep_c{cycles}"), "det_model")
         amps.append(amp)
         diffs.append(vdet - vrep)
         reps.append(vrep)
-    amps, diffs = np.array(amps), np.array(diffs)
-    use = (amps >= 0.59) & (amps <= 1.21)
-    kdet, det_b = np.polyfit(amps[use], diffs[use], 1)
-    if kdet >= 0:
+    if any(later >= earlier for earlier, later in zip(diffs, diffs[1:])):
         raise FitError("det_model: VDET - VREP does not fall with the output amplitude")
-    return {"kdet": kdet, "det_b": det_b, "det_floor": diffs[0], "vrep0": float(np.mean(reps))}
+    params = {f"det_d{index}": diff for index, diff in enumerate(diffs)}
+    params["vrep0"] = float(np.mean(reps))
+    return params
+
+
+def detector_current(found):
+    """The detector's 1.2 V rail current with no output."""
+    (idet_ma,) = need(found, (f"idet_c{DET_STEPS[0][0]}",), "det_model")
+    if idet_ma <= 0:
+        raise FitError("det_model: the detector draws no current")
+    return {"idet": idet_ma*1e-3}
 
 
 # -- the whole fit -------------------------------------------------------------------
@@ -327,24 +415,17 @@ def fit_corner(header, netlist, folder, temp, vdd, vdrain, log=print):
     folder = Path(folder)
     params = {"tfit": temp, "vdd_fit": vdd}
 
-    drv = figures(run_deck(assemble(BENCHES / "drv_edge.sp", header, netlist), folder / "drv_edge"))
-    params.update(drive_fit(drv))
+    drv = figures(run_deck(assemble(BENCHES / "drv_steps.sp", header, netlist), folder / "drv_steps"))
+    drive = drive_fit(drv)
+    params.update(vg_fit=drive["vg_hi"], vg_mean=drive["vg_mean"], t_edge=drive["t_edge"])
+    params.update(step_drive_fit(drv))
+    params.update(rail_fit(drv))
 
-    # switch_rc at the gate's high level from the drive, and 0.1 V under it for the slope
-    vg_hi = params["vg_hi"]
-    found_hi = figures(run_deck(assemble(BENCHES / "switch_rc.sp", header, netlist, {"vgon": vg_hi}),
-                                folder / "switch_rc"))
-    found_lo = figures(run_deck(assemble(BENCHES / "switch_rc.sp", header, netlist, {"vgon": vg_hi - 0.1}),
-                                folder / "switch_rc_low"))
-    ron_hi, coss_pf = need(found_hi, ("ron_ohm", "coss_pf"), "switch_rc")
-    (ron_lo,) = need(found_lo, ("ron_ohm",), "switch_rc at the lower gate")
-    params.update(switch_fit(ron_hi, ron_lo, vg_hi, vg_hi - 0.1))
-    # the same gate level with 0.2 V across: Ron's rise with the channel voltage
-    found_v = figures(run_deck(assemble(BENCHES / "switch_rc.sp", header, netlist, {"vgon": vg_hi, "vdon": 0.2}),
-                               folder / "switch_rc_200mv"))
-    (ron_v,) = need(found_v, ("ron_ohm",), "switch_rc at 0.2 V")
-    params.update(channel_fit(ron_hi, ron_v, 0.05, 0.2))
-    params["coss"] = coss_pf*1e-12
+    # each step's channel at the full step's gate high level, and the full step 0.1 V under it
+    vg_hi = params["vg_fit"]
+    found = figures(run_deck(assemble(BENCHES / "switch_steps.sp", header, netlist, {"vgon": vg_hi}),
+                             folder / "switch_steps"))
+    params.update(switch_steps_fit(found, vg_hi, vg_hi - 0.1))
     params["rstrap"] = strap_resistance()
 
     net_dir = folder / "load_net_ac"
@@ -360,6 +441,7 @@ def fit_corner(header, netlist, folder, temp, vdd, vdrain, log=print):
 
     det = figures(run_deck(assemble(BENCHES / "det_model.sp", header, netlist), folder / "det_model"))
     params.update(detector_fit(det))
+    params.update(detector_current(det))
     log(f"# network fit within {100*worst:.3f} %")
     return params
 
@@ -380,31 +462,30 @@ def slope(xs, ys):
     return float(np.polyfit(np.asarray(xs, float), np.asarray(ys, float), 1)[0])
 
 
-def fit_temperature(header, netlist, folder, params, temps=(-40.0, 105.0)):
+def fit_temperature(header, netlist, folder, params, temps=(-40.0, 27.0, 105.0)):
     """Temperature coefficients for a temperature sweep of one corner's model:
-    the switch's threshold (the replica bias moves the gate with it), Ron at a
-    constant overdrive, and the replica level; from switch_rc and det_model at
-    temps beside the fit temperature."""
+    the switch's threshold (the replica bias moves the gate with it), R0 at a
+    constant overdrive, and the replica level; from switch_steps and det_model at
+    temps other than the fit temperature."""
     folder = Path(folder)
-    vg, tfit = params["vg_hi"], params["tfit"]
+    vg, tfit = params["vg_fit"], params["tfit"]
     overdrive = vg - params["vth"]
-    xs, vths, rons, vreps = [tfit], [params["vth"]], [params["ron"]], [params["vrep0"]]
+    xs, vths, rons, vreps = [tfit], [params["vth"]], [params["ron3"]], [params["vrep0"]]
     for temp in temps:
+        if temp == tfit:
+            continue
         head = header_at(header, temp, folder)
         here = folder / f"t{temp:g}"
-        hi = figures(run_deck(assemble(BENCHES / "switch_rc.sp", head, netlist, {"vgon": vg}), here / "switch_rc"))
-        lo = figures(run_deck(assemble(BENCHES / "switch_rc.sp", head, netlist, {"vgon": vg - 0.1}),
-                              here / "switch_rc_low"))
-        (ron_hi,) = need(hi, ("ron_ohm",), f"switch_rc at {temp:g} C")
-        (ron_lo,) = need(lo, ("ron_ohm",), f"switch_rc at {temp:g} C, lower gate")
-        switch = switch_fit(ron_hi, ron_lo, vg, vg - 0.1)
+        found = figures(run_deck(assemble(BENCHES / "switch_steps.sp", head, netlist, {"vgon": vg}),
+                                 here / "switch_steps"))
+        switch = switch_steps_fit(found, vg, vg - 0.1)
         det = detector_fit(figures(run_deck(assemble(BENCHES / "det_model.sp", head, netlist), here / "det_model")))
         xs.append(temp)
         vths.append(switch["vth"])
-        # Ron = 1/(beta (vg - vth)): the same overdrive as at the fit temperature
-        rons.append(ron_hi*(vg - switch["vth"])/overdrive)
+        # R0 = 1/(beta (vg - vth)): the same overdrive as at the fit temperature
+        rons.append(switch["ron3"]*(vg - switch["vth"])/overdrive)
         vreps.append(det["vrep0"])
-    return {"tc_vth": slope(xs, vths), "tc_ron": slope(xs, rons)/params["ron"], "tc_vrep": slope(xs, vreps)}
+    return {"tc_vth": slope(xs, vths), "tc_ron": slope(xs, rons)/params["ron3"], "tc_vrep": slope(xs, vreps)}
 
 
 def model_card(params, name=MODEL_NAME):

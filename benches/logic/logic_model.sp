@@ -5,10 +5,11 @@
 * runs in a folder holding pa_ctrl.vvp and anaverra_pa.osdi (benches/logic/run.sh)
 .param vdd=1.2 vdrain=0.8 tclk=20n
 
-* rails: 1.2 V and drain through 0.5 ohm and 0.5 nH
+* rails: 1.2 V through 0.5 ohm, drain through 0.5 ohm and 0.5 nH. The model's 1.2 V
+* current steps with the enables, whose thresholds are at half the rail: through a bond
+* wire's inductance that loop rang the rail under ground and stalled the time step.
 Vsupply supply 0 {vdd}
-Rsupply supply supply_l 0.5
-Lsupply supply_l vdd12 0.5n
+Rsupply supply vdd12 0.5
 Vdrain drain_src 0 {vdrain}
 Rdrain drain_src drain_l 0.5
 Ldrain drain_l vdrain 0.5n
@@ -55,9 +56,9 @@ Actl_out [d_drv_en3 d_drv_en2 d_drv_en1 d_drv_en0 d_bias_en3 d_bias_en2 d_bias_e
 + [drv_en3 drv_en2 drv_en1 drv_en0 bias_en3 bias_en2 bias_en1 bias_en0 det_en tm_on tm_sel] ctl_out
 .model ctl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
-* the macro's model (its default parameters): slice 0's enables; slices 1 to 3
-* load nothing here and are judged on their enables
-N1 drive vdrain freq vdd12 drv_en0 bias_en0 det_en tm_on tm_sel pout vdet vrep test anaverra_pa_model
+* the macro's model (its default parameters, typical) with every slice's enables
+N1 drive vdrain freq vdd12 drv_en0 drv_en1 drv_en2 drv_en3 bias_en0 bias_en1 bias_en2 bias_en3
++ det_en tm_on tm_sel pout vdet vrep test anaverra_pa_model
 .model anaverra_pa_model anaverra_pa
 
 * tester input on TEST
@@ -238,6 +239,86 @@ if (up_1 = nan) | (up_2 = nan) | (up_3 = nan) | (up_1 < t_up) | (abs(up_2 - up_1
   let failures = failures + 1
   echo "check failed: PWR 00 to 11 not one slice a clock edge from slice 1 up"
 end
+* the model's output at each step of the pass, mid-way between the slices' edges: the
+* steps in order, each 1.5 to 3.5 dB under the one above (the staircase at typical), and
+* the same output at a step on the way down and on the way up
+let p_d3 = nan
+let p_d2 = nan
+let p_d1 = nan
+let p_d0 = nan
+let p_u0 = nan
+let p_u1 = nan
+let p_u2 = nan
+let p_u3 = nan
+let w_a = dn_3 - 12n
+let w_b = dn_3 - 2n
+meas tran p_d3 avg v(pout) from=w_a to=w_b
+let w_a = dn_3 + 5n
+let w_b = dn_2 - 5n
+meas tran p_d2 avg v(pout) from=w_a to=w_b
+let w_a = dn_2 + 5n
+let w_b = dn_1 - 5n
+meas tran p_d1 avg v(pout) from=w_a to=w_b
+let w_a = dn_1 + 5n
+let w_b = up_1 - 5n
+meas tran p_d0 avg v(pout) from=w_a to=w_b
+let w_a = up_1 - 15n
+let w_b = up_1 - 5n
+meas tran p_u0 avg v(pout) from=w_a to=w_b
+let w_a = up_1 + 5n
+let w_b = up_2 - 5n
+meas tran p_u1 avg v(pout) from=w_a to=w_b
+let w_a = up_2 + 5n
+let w_b = up_3 - 5n
+meas tran p_u2 avg v(pout) from=w_a to=w_b
+let w_a = up_3 + 5n
+let w_b = up_3 + 15n
+meas tran p_u3 avg v(pout) from=w_a to=w_b
+let gap_d3 = nan
+let gap_d2 = nan
+let gap_d1 = nan
+let gap_u3 = nan
+let gap_u2 = nan
+let gap_u1 = nan
+if (p_d3 > 0) & (p_d2 > 0) & (p_d1 > 0) & (p_d0 > 0)
+  let gap_d3 = 10 * log10(p_d3 / p_d2)
+  let gap_d2 = 10 * log10(p_d2 / p_d1)
+  let gap_d1 = 10 * log10(p_d1 / p_d0)
+end
+if (p_u3 > 0) & (p_u2 > 0) & (p_u1 > 0) & (p_u0 > 0)
+  let gap_u3 = 10 * log10(p_u3 / p_u2)
+  let gap_u2 = 10 * log10(p_u2 / p_u1)
+  let gap_u1 = 10 * log10(p_u1 / p_u0)
+end
+let step_bad = 0
+foreach gap gap_d3 gap_d2 gap_d1 gap_u3 gap_u2 gap_u1
+  if ($gap = nan) | ($gap < 1.5) | ($gap > 3.5)
+    let step_bad = step_bad + 1
+  end
+end
+if step_bad > 0
+  let failures = failures + 1
+  echo "check failed: the model's output does not step 1.5 to 3.5 dB a slice through PWR 11-00-11"
+end
+let updown = nan
+if (p_d3 > 0) & (p_d2 > 0) & (p_d1 > 0) & (p_d0 > 0) & (p_u3 > 0) & (p_u2 > 0) & (p_u1 > 0) & (p_u0 > 0)
+  let updown = abs(10 * log10(p_d0 / p_u0))
+  foreach k 1 2 3
+    let diff = abs(10 * log10(p_d$k / p_u$k))
+    if diff > updown
+      let updown = diff
+    end
+  end
+end
+if (updown = nan) | (updown > 0.01)
+  let failures = failures + 1
+  echo "check failed: the model's output at a step differs on the way down and up"
+end
+let pd3_dbm = 10 * log10(p_d3 / 1m)
+let pd2_dbm = 10 * log10(p_d2 / 1m)
+let pd1_dbm = 10 * log10(p_d1 / 1m)
+let pd0_dbm = 10 * log10(p_d0 / 1m)
+
 let dn_lat_ns = (dn_3 - t_dn) * 1e9
 let up_lat_ns = (up_1 - t_up) * 1e9
 let dn_span_ns = (dn_1 - dn_3) * 1e9
@@ -471,6 +552,7 @@ echo "record: DRV_EN to BIAS_EN $&drv_to_bias_ns ns, BIAS_EN to DRV_EN off $&bia
 echo "record: output $&pout_mw mW, VDET - VREP $&det_rep_mv mV"
 echo "record: PWR 11 at EN: slices 1/2/3 on $&en_on_1 / $&en_on_2 / $&en_on_3 ns from BIAS_EN[0], BIAS_EN after DRV_EN $&en_db_1 / $&en_db_2 / $&en_db_3 ns"
 echo "record: PWR 11-00-11: slice 3 off $&dn_lat_ns ns after the pins, slice 1 off $&dn_span_ns ns later; slice 1 on $&up_lat_ns ns after the pins, slice 3 on $&up_span_ns ns later"
+echo "record: PWR 11-00-11: the model at steps 3/2/1/0 $&pd3_dbm / $&pd2_dbm / $&pd1_dbm / $&pd0_dbm dBm, gaps down $&gap_d3 / $&gap_d2 / $&gap_d1 dB, up $&gap_u3 / $&gap_u2 / $&gap_u1 dB"
 echo "record: PWR 01-00-10 bits 20 ns apart: slice 1 lowest $&a_s1_v V, slice 3 highest $&a_s3 V, slice 2 on $&a_s2_ns ns after the second bit"
 echo "record: PWR 10-11-01 bits 20 ns apart: slice 3 highest $&b_s3_v V, slice 1 lowest $&b_s1 V, slice 2 off $&b_s2_ns ns after the second bit"
 echo "record: PWR 11-01 with EN low: enables at most $&low_worst V; EN on: slice 1 $&re_s1_ns ns after DRV_EN[0], slices 2 and 3 at most $&re_s2 / $&re_s3 V"
