@@ -277,6 +277,23 @@ def test_held_step_is_the_lowest_reaching_the_threshold():
     assert model_bench.held_step({0: 6.0, 1: 7.5, 2: 9.0, 3: 10.0}, 7.5) == 1
 
 
+def test_held_step_stops_at_the_first_step_under_the_threshold():
+    # a lower step is tried only while the next one down reaches T, in either place of the dip
+    assert model_bench.held_step({0: 8.0, 1: 7.0, 2: 9.0, 3: 10.0}, 7.5) == 2
+    assert model_bench.held_step({0: 8.0, 1: 9.0, 2: 7.0, 3: 10.0}, 7.5) == 3
+
+
+def test_bench_refuses_an_unknown_argument(capsys):
+    assert model_bench.main(["--lest"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["--least"]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
 def test_held_step_without_every_step_fails():
     with pytest.raises(FitError, match="not"):
         model_bench.held_step({0: 4.6, 2: 8.6, 3: 10.3}, 7.5)

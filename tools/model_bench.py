@@ -5,9 +5,11 @@
 """At one corner (signoff's SIGNOFF_* environment): fit the model from the
 block benches, run it at each power step at 2.44 GHz and the full step over the
 band and the drain rail, choose the held step from its detector, then run the
-whole-circuit pa deck at the full step and the least, one after another, and
-print ripple_db, pout_err_db, pout_err_least_db and p12_err_pct with the fitted
-parameters and both sides' figures as 'name = number' lines."""
+whole-circuit pa deck at one step and compare. `model` runs the full step and
+prints ripple_db, pout_err_db and p12_err_full_pct; `model_least` (--least)
+runs the least step and prints pout_err_least_db and p12_err_least_pct. Two
+benches, so that a row on one reruns a single pa run. The fitted parameters and
+both sides' figures are printed as 'name = number' lines."""
 
 import math
 import os
@@ -165,12 +167,14 @@ def estimate_dbm(vdet, vrep, kdet):
 
 
 def held_step(estimates, t_hold):
-    """The lowest step whose estimate reaches T; the full step where none does.
-    estimates maps each step to its estimate in dBm."""
+    """From the full step down, the step below is taken while its estimate reaches T; the
+    full step is held where none does. estimates maps each step to its estimate in dBm."""
     if set(estimates) != set(STEPS):
         raise FitError(f"estimates for steps {sorted(estimates)}, not {list(STEPS)}")
-    reaching = [step for step in STEPS if estimates[step] >= t_hold]
-    return min(reaching) if reaching else FULL
+    held = FULL
+    while held > LEAST and estimates[held - 1] >= t_hold:
+        held -= 1
+    return held
 
 
 def worst_pct(pairs):
@@ -212,11 +216,16 @@ def model_steps(card, folder, temp, vdd, vdrain, constants):
     return steps, held
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--least"]):
+        print(f"model_bench: usage: model_bench.py [--least], not {' '.join(argv)}", file=sys.stderr)
+        return 2
+    step, name = (LEAST, "least") if argv else (FULL, "full")
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        temp, vdd, vdrain = (float(env[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDRAIN"))
+        temp, vdd, vdrain = (float(env[key]) for key in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VDRAIN"))
         constants = control_constants()
         params = model_fit.fit_corner(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "fit", temp, vdd,
                                       vdrain)
@@ -226,28 +235,25 @@ def main():
             print(f"fit_{key} = {value:.6g}")
 
         steps, held = model_steps(card, folder / "model", temp, vdd, vdrain, constants)
-        for step in STEPS:
-            print(f"model_pout_s{step}_dbm = {steps[step]['pout_dbm']:.4f}")
-            print(f"model_est_s{step}_dbm = {steps[step]['est_dbm']:.4f}")
-            print(f"model_pdrain_s{step}_mw = {steps[step]['pdrain_mw']:.4f}")
-            print(f"model_p12_s{step}_mw = {steps[step]['p12_mw']:.4f}")
-            print(f"model_de_s{step}_pct = {steps[step]['de_pct']:.3f}")
+        for each in STEPS:
+            print(f"model_pout_s{each}_dbm = {steps[each]['pout_dbm']:.4f}")
+            print(f"model_est_s{each}_dbm = {steps[each]['est_dbm']:.4f}")
+            print(f"model_pdrain_s{each}_mw = {steps[each]['pdrain_mw']:.4f}")
+            print(f"model_p12_s{each}_mw = {steps[each]['p12_mw']:.4f}")
+            print(f"model_de_s{each}_pct = {steps[each]['de_pct']:.3f}")
         print(f"model_held_step = {held}")
         print(f"model_pout_dbm = {steps[FULL]['pout_dbm']:.4f}")
         print(f"ripple_db = {ripple_db(steps[FULL]['band']):.4f}")
 
-        # whole circuit at the full step, then the least
-        pa = {}
-        for step, name in ((FULL, "pa"), (LEAST, "pa_least")):
-            pa[step] = run_pa(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / name, vdrain, step)
-            for key in ("pout_dbm", "de_pct", "pdrain_mw", "p12_mw"):
-                print(f"pa_{key.replace('_', f'_s{step}_', 1)} = {pa[step][key]:.4f}")
-        print(f"pout_err_db = {abs(steps[FULL]['pout_dbm'] - pa[FULL]['pout_dbm']):.4f}")
-        print(f"pout_err_least_db = {abs(steps[LEAST]['pout_dbm'] - pa[LEAST]['pout_dbm']):.4f}")
-        for step, name in ((FULL, "full"), (LEAST, "least")):
-            print(f"p12_err_{name}_pct = {worst_pct([(steps[step]['p12_mw'], pa[step]['p12_mw'])]):.3f}")
-            print(f"pdrain_err_{name}_pct = {worst_pct([(steps[step]['pdrain_mw'], pa[step]['pdrain_mw'])]):.3f}")
-        print(f"p12_err_pct = {worst_pct([(steps[step]['p12_mw'], pa[step]['p12_mw']) for step in (FULL, LEAST)]):.3f}")
+        # whole circuit at this bench's step
+        pa = run_pa(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / ("pa" if step == FULL else "pa_least"),
+                    vdrain, step)
+        for key in ("pout_dbm", "de_pct", "pdrain_mw", "p12_mw"):
+            print(f"pa_{key.replace('_', f'_s{step}_', 1)} = {pa[key]:.4f}")
+        error = abs(steps[step]['pout_dbm'] - pa['pout_dbm'])
+        print(f"pout_err{'' if step == FULL else '_least'}_db = {error:.4f}")
+        print(f"p12_err_{name}_pct = {worst_pct([(steps[step]['p12_mw'], pa['p12_mw'])]):.3f}")
+        print(f"pdrain_err_{name}_pct = {worst_pct([(steps[step]['pdrain_mw'], pa['pdrain_mw'])]):.3f}")
     except (FitError, OSError) as err:
         print(f"model_bench: {err}", file=sys.stderr)
         return 1
