@@ -7,7 +7,7 @@ CORNER  ?= tt
 
 SHELL   := /bin/bash
 
-.PHONY: all sim coils coils-check det-cal layout extract rtl model sweeps datasheet crossings test pytest signoff pending clean
+.PHONY: all sim coils coils-check det-cal layout extract rtl model sweeps datasheet crossings crossings-benches crossings-staircase crossings-table test pytest signoff pending clean
 
 all: coils-check
 
@@ -76,33 +76,57 @@ datasheet:
 
 # corner crossings, run once outside CI: each bench at each crossing at its own
 # rails, pa over the band, idle stopping low and high, vswr at its rows' 0.88 V
-# drain rail, standby with the blocks; two crossings at a time;
-# then pa at tt and ss_hot with and without pa_core's estimated metal resistance,
-# and on the schematics alone; doc/crossings.md is written from the runs
+# drain rail, standby with the blocks; pa at tt and ss_hot with and without
+# pa_core's estimated metal resistance, and on the schematics alone; the staircase
+# with its held step at each crossing and at ss_cold, the rail move from
+# x_ss_cold_hi's high rails to ss_cold's low rails. One job a simulation, at most
+# CROSS_J ngspice runs at once (taskset the make to as many cores);
+# doc/crossings.md is written from the runs
 CROSSINGS := x_ss_cold_hi:0.88 x_ff_hot:0.72 x_ss_res_bcs:0.72 x_ss_cap_bcs:0.72 x_ff_cap_wcs:0.88 x_sf:0.72 x_fs:0.72
-CROSS_BLOCKS := switch_rc drv_edge bias_check det_transfer mux_check standby
+CROSS_BLOCKS := standby bias_check switch_rc drv_edge det_transfer mux_check
+CROSS_J ?= 3
 CROSS := signoff sim signoff/crossings/anaverra-crossings.toml
+# one line a job: output folder, bench, corner, signoff sim options; longest first
+define cross_bench_jobs
+for entry in $(CROSSINGS); do c=$${entry%%:*}; v=$${entry##*:}; \
+  echo "$$c/vswr vswr $$c --at vdrain=0.88"; done; \
+for entry in $(CROSSINGS); do c=$${entry%%:*}; v=$${entry##*:}; \
+  for f in 2.4e9 2.44e9 2.4835e9; do echo "$$c/pa_$$f pa $$c --at vdrain=$$v --at fin=$$f"; done; \
+  for s in 0 1; do echo "$$c/idle_$$s idle $$c --at vdrain=$$v --at stop_high=$$s"; done; done; \
+for entry in tt:0.8 ss_hot:0.72; do c=$${entry%%:*}; v=$${entry##*:}; \
+  for s in 1 1e-6; do echo "straps/$$c/strap_$$s pa $$c --at vdrain=$$v --at fin=2.44e9 --at strap=$$s"; done; \
+  echo "schematic/$$c pa $$c --at vdrain=$$v --at fin=2.44e9 --schematic"; done; \
+for entry in $(CROSSINGS); do c=$${entry%%:*}; \
+  for b in $(CROSS_BLOCKS); do echo "$$c/$$b $$b $$c"; done; done
+endef
+define cross_staircase_jobs
+for entry in $(CROSSINGS) ss_cold:0.72; do c=$${entry%%:*}; echo "staircase/$$c staircase $$c"; done
+endef
+# runs a job list on stdin, CROSS_J at a time, each into build/crossings/FOLDER
+define cross_run
+xargs -P $(CROSS_J) -L 1 bash -c 'out=build/crossings/$$0; mkdir -p $$(dirname $$out); \
+  echo "== $$0"; $(CROSS) $$1 --corner $$2 --samples 0 "$${@:3}" -j 1 --out $$out > $$out.txt 2>&1 \
+  || echo "== $$0 failed (exit $$?, see $$out.txt)"'
+endef
+
 crossings: coils-check layout extract rtl model
-	@rm -rf build/crossings && mkdir -p build/crossings
-	@git describe --always --dirty > build/crossings/COMMIT && mkdir -p build/crossings/straps build/crossings/schematic
-	@echo $(CROSSINGS) | tr ' ' '\n' | xargs -P 2 -I ENTRY bash -c '\
-	  entry=ENTRY; corner=$${entry%%:*}; rail=$${entry##*:}; out=build/crossings/$$corner; \
-	  echo "== crossing $$corner ($$rail V)"; \
-	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.4e9,2.44e9,2.4835e9 -j 3 \
-	    --out $$out/pa > $$out.pa.txt & \
-	  $(CROSS) idle --corner $$corner --samples 0 --at vdrain=$$rail --at stop_high=0,1 -j 2 \
-	    --out $$out/idle > $$out.idle.txt; \
-	  $(CROSS) $(CROSS_BLOCKS) --corner $$corner --samples 0 -j 2 \
-	    --out $$out/blocks > $$out.blocks.txt; \
-	  $(CROSS) vswr --corner $$corner --samples 0 --at vdrain=0.88 -j 1 \
-	    --out $$out/vswr > $$out.vswr.txt; wait'
-	@for entry in tt:0.8 ss_hot:0.72; do corner=$${entry%%:*}; rail=$${entry##*:}; \
-	  echo "== $$corner with and without the estimated metal resistance"; \
-	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.44e9 --at strap=1,1e-6 -j 2 \
-	    --out build/crossings/straps/$$corner > build/crossings/straps/$$corner.txt & \
-	  $(CROSS) pa --corner $$corner --samples 0 --at vdrain=$$rail --at fin=2.44e9 --schematic -j 1 \
-	    --out build/crossings/schematic/$$corner > build/crossings/schematic/$$corner.txt & \
-	done; wait
+	@rm -rf build/crossings && mkdir -p build/crossings/staircase
+	@git describe --always --dirty > build/crossings/COMMIT && cp build/crossings/COMMIT build/crossings/staircase/COMMIT
+	@{ $(cross_staircase_jobs); $(cross_bench_jobs); } | $(cross_run)
+	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
+
+# the same runs in two parts (the staircase's own commit in build/crossings/staircase/COMMIT)
+crossings-benches: coils-check layout extract rtl model
+	@mkdir -p build/crossings && find build/crossings -mindepth 1 -maxdepth 1 ! -name staircase -exec rm -rf {} +
+	@git describe --always --dirty > build/crossings/COMMIT
+	@{ $(cross_bench_jobs); } | $(cross_run)
+
+crossings-staircase: coils-check layout extract rtl model
+	@rm -rf build/crossings/staircase && mkdir -p build/crossings/staircase
+	@git describe --always --dirty > build/crossings/staircase/COMMIT
+	@{ $(cross_staircase_jobs); } | $(cross_run)
+
+crossings-table:
 	$(PYTHON) tools/crossings_table.py build/crossings doc/crossings.md
 
 # detector calibration constant K, from the typical run at 0.8 V
