@@ -269,6 +269,17 @@ when the gate rises (the drain voltage at turn-on is in Section 4).
 *Figure 6. H2, H3 and H5 at the 50 ohm load at 2.44 GHz and each corner's rails. From the extracted core, sign-off run at commit ea069a0, pa runs; drawn by tools/datasheet.py (make datasheet).*
 <!-- end generated -->
 
+Figures 7 and 8 follow the power control of Section 7.4 in the model: the held step chosen again at each point
+(solid), and the step chosen at 27 C and 1.2/0.8 V kept while the temperature or the rails move (dashed).
+
+<!-- generated: figure-held-temperature -->
+*Not generated yet: `make datasheet RUN=<sign-off run folder>` writes this block.*
+<!-- end generated -->
+
+<!-- generated: figure-held-supply -->
+*Not generated yet: `make datasheet RUN=<sign-off run folder>` writes this block.*
+<!-- end generated -->
+
 ## 6. Production test at DC
 
 ### 6.1 Principle
@@ -413,29 +424,48 @@ and the detector's follower sees RFOUT through its tap capacitor.
 
 PWR[1:0] adds switch slices of 7, 3, 6 and 16 cells (cumulative 7, 10, 16 and 32): 3 is the full step, every
 figure of the other sections, and 0 the least. The following table is from one `staircase` run a corner at the
-corner's own rails (`signoff sim signoff/anaverra.toml staircase --corner C --samples 0` on the deck committed
-after ea069a0; extracted core, pa_ctrl in the run), PWR stepped from 3 down to 0 and back up, each step measured
-over 20 cycles at least 30 ns after its slice's enable edge.
+corner's own rails, PWR stepped from 3 down to 0 and back up, each step measured over 20 cycles at least 30 ns
+after its slice's enable edge, with pa_ctrl in the run. It gives each step's output, drain efficiency, the split
+of the DC power between the drain rail and the 1.2 V rail, and the detector's estimate of the step (Section 6.1).
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| output power, steps 3 / 2 / 1 / 0, dBm | 10.37 / 8.23 / 5.93 / 3.71 | 7.19 / 4.26 / 1.50 / -0.98 | 9.26 / 7.00 / 4.64 / 2.35 | 12.52 / 11.05 / 9.36 / 7.52 |
-| drain efficiency, % | 48.9 / 39.5 / 31.0 / 24.3 | 38.5 / 28.8 / 21.5 / 16.2 | 52.0 / 41.9 / 32.8 / 25.4 | 57.9 / 50.2 / 42.0 / 34.3 |
-| drain rail, mW | 22.3 / 16.8 / 12.6 / 9.7 | 13.6 / 9.3 / 6.6 / 4.9 | 16.2 / 11.9 / 8.9 / 6.8 | 30.8 / 25.4 / 20.5 / 16.4 |
-| 1.2 V rail, mW | 39.3 / 21.5 / 14.8 / 11.3 | 28.7 / 15.9 / 11.0 / 8.4 | 28.9 / 16.1 / 11.0 / 8.4 | 50.9 / 28.0 / 19.3 / 14.7 |
-| total DC power, mW | 61.6 / 38.4 / 27.5 / 21.0 | 42.3 / 25.2 / 17.5 / 13.3 | 45.1 / 28.0 / 19.9 / 15.2 | 81.7 / 53.4 / 39.8 / 31.2 |
-| steps 3-2 / 2-1 / 1-0, dB | 2.15 / 2.29 / 2.22 | 2.93 / 2.76 / 2.48 | 2.27 / 2.35 / 2.29 | 1.47 / 1.70 / 1.84 |
-| span, dB | 6.66 | 8.17 | 6.91 | 5.00 |
-| V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.36 / 1.18 | 1.56 / 1.37 | 2.14 / 1.97 |
-| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.42 / 1.59 | 1.17 / 1.04 / 1.08 / 1.18 | 1.16 / 1.18 / 1.24 / 1.37 | 1.87 / 1.81 / 1.82 / 1.97 |
-| vbias of slices 1 to 3, lowest / highest over the three, V | -0.012 / 0.936 | -0.007 / 0.926 | -0.044 / 0.957 | -0.013 / 0.916 |
-| settling after the worst change, ns | 8.0 | 11.7 | 12.1 | 5.5 |
-| deepest dip after a change, dB | 0.38 | 0.33 | 0.69 | 0.24 |
+<!-- generated: steps -->
+*Not generated yet: `make datasheet RUN=<sign-off run folder>` writes this block.*
+<!-- end generated -->
 
 A change of PWR moves the first slice at the fifth rising edge of CLK (Section 7.1) and each slice's drive and
-bias enables together; the output is within 0.1 dB of its new step at most 12.1 ns after that edge. Into a 3:1
-load at 315 degrees and 0.88 V (`vswr`, ff_cold, sign-off run), the switch sees at most 2.79 V V(D,S) and 2.69 V
-V(D,G) when slice 3 comes back in.
+bias enables together. Into a 3:1 load at 315 degrees and 0.88 V (`vswr`, ff_cold, sign-off run), the switch sees
+at most 2.79 V V(D,S) and 2.69 V V(D,G) when slice 3 comes back in.
+
+### 7.4 Power control
+
+A controller outside the macro can hold the least step whose output the detector reads at a threshold T or
+over. It reads the detector through the test mode while the amplifier runs:
+
+1. With EN high at the running step, raise TEST_EN with TEST_SEL low, wait for TEST after TM_SEL turns (the
+   table below), and read V(TEST) once as V_VREP.
+2. Raise TEST_SEL, wait, and read V(TEST) as V_VDET at the running step.
+3. Compute the estimate P from the two reads and K with the formula of Section 6.1.
+4. To choose the held step, start at the least step and move up one step while P is under T; wait after each
+   step change (the table below) before reading V_VDET again.
+5. Re-read V_VDET at the running step at the read interval. If P falls under T - h, move up one step and read
+   again. The step is not moved down by the re-read.
+
+The read interval must be short enough that the rails and the temperature move less between two reads than the
+moves of the second table below. That table gives, at each corner, the step that the model holds at 27 C and
+1.2/0.8 V and how far the temperature (at the 1.2/0.8 V rails) and both rails together (at 27 C) can move from
+there before the output of that step, kept, falls under 5 dBm.
+
+<!-- generated: power-control -->
+*Not generated yet: `make datasheet RUN=<sign-off run folder>` writes this block.*
+<!-- end generated -->
+
+The held step at each corner (from the sign-off run's `staircase` runs) and at the corner crossings (from the
+corner-crossings table, `make crossings`) is given in the next table, with its split of the two rails' power.
+Its drain efficiency is given beside the full step's.
+
+<!-- generated: held-step -->
+*Not generated yet: `make datasheet RUN=<sign-off run folder>` writes this block.*
+<!-- end generated -->
 
 ## 8. Not characterised
 
@@ -459,4 +489,6 @@ Every figure in Sections 4 to 6 is generated by `make datasheet` (`tools/datashe
 folder (`RUN`, build/signoff/anaverra by default), from the model's sweep table of `make sweeps` and from the
 detector calibration of `make det-cal`. Each generated block names its run and commit, and each curve's
 caption says whether it comes from the model, the schematic or the extracted core. The corner crossings run
-outside CI are recorded in the corner-crossings table (`make crossings`) and are not repeated here.
+outside CI are recorded in the corner-crossings table (`make crossings`); only their held step is repeated here
+(Section 7.4), with the commit of their runs. T and h come from the power-control include
+(`benches/power_control.inc`).
