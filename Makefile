@@ -106,7 +106,7 @@ endef
 define cross_run
 xargs -P $(CROSS_J) -L 1 bash -c 'out=build/crossings/$$0; mkdir -p $$(dirname $$out); \
   echo "== $$0"; $(CROSS) $$1 --corner $$2 --samples 0 "$${@:3}" -j 1 --out $$out > $$out.txt 2>&1 \
-  || echo "== $$0 failed (exit $$?, see $$out.txt)"'
+  || echo "== $$0 exit $$? (a missed row or a failed run; the table fails on a run without figures)"'
 endef
 
 crossings: coils-check layout extract rtl model

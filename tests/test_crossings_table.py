@@ -61,16 +61,20 @@ def write(path, text):
     path.write_text(text)
 
 
-def make_runs(tmp_path, benches=BENCHES, corners=("x_ss", HI), pouts=(4.8123, 5.3)):
-    """Two crossings; pa at two frequencies with the given outputs (in folder order)."""
+def make_runs(tmp_path, benches=BENCHES, corners=("x_ss", HI), pouts=(4.8123, 5.3, 5.6)):
+    """Two crossings; pa at three frequencies with the given outputs (in folder order), idle twice."""
     runs = tmp_path / "runs"
     for corner in corners:
         for bench in benches:
             if bench == "pa":
-                for fin, pout in zip(("2400000000.0", "2483500000.0"), pouts):
+                for fin, pout in zip(("2400000000.0", "2440000000.0", "2483500000.0"), pouts):
                     write(runs / corner / f"pa_{fin}" / "spec" / "pa" / f"{corner}_fin_{fin}" / "run.log",
                           f"pout_dbm = {pout}\nh2_dbc = {-35.0 if pout == pouts[0] else -38.0}\nzvs_v = "
                           f"{1.2 if pout == pouts[0] else 1.27}\nde_pct = {40 - pout}\n")
+            elif bench == "idle":
+                for stop in (0, 1):
+                    write(runs / corner / f"idle_{stop}" / "spec" / "idle" / f"{corner}_stop_high_{stop}" / "run.log",
+                          f"out_dbm = {-140 + stop}\n")
             else:
                 write(runs / corner / bench / "spec" / bench / corner / "run.log", "ioff_ma = 0.09\nnoise line\n")
         write(runs / corner / "pa_2400000000.0" / "spec" / "table.md", TABLE)
@@ -120,12 +124,12 @@ def test_table_carries_figures_and_misses(tmp_path):
     assert "| ss_hot | fin_2440000000.0 | 7.2 | 36.5 | 0.01 |" in text
 
 
-@pytest.mark.parametrize("pouts", [(4.8123, 5.3), (5.3, 4.8123)])
+@pytest.mark.parametrize("pouts", [(4.8123, 5.3, 5.6), (5.6, 5.3, 4.8123)])
 def test_summary_picks_the_worst_in_either_order(tmp_path, pouts):
     done, out = table(tmp_path, make_runs(tmp_path, pouts=pouts))
     assert done.returncode == 0, done.stderr
     # pout and DE min, H2 and zvs max, switch off, held step, held pout and DC, detector error
-    row = f"| {HI} | 4.812 | 34.7 | -35 | none | none | none | none | 0.09 | 1.27 | none | 1 | 8.6 | 33.5 | 0.3 |"
+    row = f"| {HI} | 4.812 | 34.4 | -35 | none | none | none | none | 0.09 | 1.27 | none | 1 | 8.6 | 33.5 | 0.3 |"
     assert row in out.read_text()
 
 
@@ -167,6 +171,18 @@ def test_missing_runs_fail(tmp_path):
 
 def test_missing_standby_runs_fail(tmp_path):
     fails(tmp_path, make_runs(tmp_path, benches=[b for b in BENCHES if b != "standby"]), "no runs of standby")
+
+
+def test_missing_band_point_or_empty_run_fails(tmp_path):
+    runs = make_runs(tmp_path)
+    (runs / "x_ss" / "pa_2440000000.0" / "spec" / "pa" / "x_ss_fin_2440000000.0" / "run.log").unlink()
+    fails(tmp_path, runs, "x_ss: 2 runs of pa, not 3")
+    runs = make_runs(tmp_path)
+    (runs / "x_ss" / "idle_1" / "spec" / "idle" / "x_ss_stop_high_1" / "run.log").write_text("ngspice error\n")
+    fails(tmp_path, runs, "the run printed no figures")
+    runs = make_runs(tmp_path)
+    (runs / "x_ss" / "vswr" / "spec" / "vswr" / "x_ss" / "run.log").write_text("vds_max_v = 2.7.1\n")
+    fails(tmp_path, runs, "could not convert")
 
 
 def test_missing_or_garbled_commit_fails(tmp_path):
@@ -238,4 +254,4 @@ def test_vswr_and_standby_columns(tmp_path):
     assert "| corner | where | istandby_ua | idrain_standby_ua | i12_standby_ua |" in text
     assert "| x_ss | - | 8.7 | 0.2 | 8.5 |" in text
     # the summary's vswr and standby columns
-    assert "| x_ss | 4.812 | 34.7 | -35 | none | 2.708 | 2.35 | 8.7 | 0.09 | 1.27 |" in text
+    assert "| x_ss | 4.812 | 34.4 | -35 | none | 2.708 | 2.35 | 8.7 | 0.09 | 1.27 |" in text

@@ -38,11 +38,13 @@ COLUMNS = {
     "vswr": ["vds_max_v", "vgd_max_v", "worst_phase_deg", "idrain_worst_ma", "load_err"],
     "standby": ["istandby_ua", "idrain_standby_ua", "i12_standby_ua"],
 }
+# runs a crossing must hold of each bench: pa over the band, idle stopping low and high
+RUNS = {"pa": 3, "idle": 2}
 # staircase: a row a step (figure with K), and a row a run
 STEP_COLUMNS = ["pout_sK_dbm", "de_sK_pct", "pdrain_sK_mw", "p12_sK_mw", "pdc_sK_mw", "est_sK_dbm", "err_sK_db"]
 STAIR_COLUMNS = ["held_step", "held_pout_dbm", "held_de_pct", "de_s3_pct", "held_pdrain_mw", "held_p12_mw",
-                 "held_pdc_mw", "held_margin_db", "det_err_max_db", "step_min_db", "span_db", "vds_max_v", "vgd_max_v",
-                 "settle_ns"]
+                 "held_pdc_mw", "held_margin_db", "under_step", "under_margin_db", "det_err_max_db", "step_min_db",
+                 "span_db", "vds_max_v", "vgd_max_v", "settle_ns"]
 # the summary: heading, bench, figure, worst of the runs (min or max)
 SUMMARY = [("pout min, dBm", "pa", "pout_dbm", min), ("DE min, %", "pa", "de_pct", min),
            ("H2 worst, dBc", "pa", "h2_dbc", max), ("H3 worst, dBc", "pa", "h3_dbc", max),
@@ -170,6 +172,8 @@ def staircase_runs(root, corners):
         if len(logs) != 1:
             raise TableError(f"{root}/staircase/{corner}: {len(logs)} staircase run logs, not one")
         runs[corner] = figures(logs[0])
+        if not runs[corner]:
+            raise TableError(f"{logs[0]}: the run printed no figures")
         held_step(runs[corner], corner)
     return runs
 
@@ -202,13 +206,18 @@ def build(root, config=CONFIG, control_file=CONTROL, staircase=True):
             if bench not in COLUMNS:
                 raise TableError(f"{logs}: bench {bench} has no columns in this table")
             values = figures(logs)
+            if not values:
+                raise TableError(f"{logs}: the run printed no figures")
             ran_by[corner.name][bench].append(values)
-            row = cells(values, COLUMNS[bench]) if values else ["no figures"] * max(1, len(COLUMNS[bench]))
+            row = cells(values, COLUMNS[bench])
             tables[bench].append([corner.name, "-" if where == corner.name else where.replace(corner.name + "_", "", 1),
                                   *row])
         ran = {logs.parent.parent.name for logs in runs}
         if ran != set(COLUMNS):
             raise TableError(f"{corner}: no runs of {', '.join(sorted(set(COLUMNS) - ran))}")
+        for bench, count in RUNS.items():
+            if len(ran_by[corner.name][bench]) != count:
+                raise TableError(f"{corner}: {len(ran_by[corner.name][bench])} runs of {bench}, not {count}")
         for table in sorted(corner.glob("*/spec/table.md")):
             every, other = misses(table, rows, corner.name)
             missed += [f"{corner.name}: {row}" for row in every]

@@ -445,10 +445,11 @@ over. It reads the detector through the test mode while the amplifier runs:
    table below), and read V(TEST) once as V_VREP.
 2. Raise TEST_SEL, wait, and read V(TEST) as V_VDET at the running step.
 3. Compute the estimate P from the two reads and K with the formula of Section 6.1.
-4. To choose the held step, start at the least step and move up one step while P is under T; wait after each
-   step change (the table below) before reading V_VDET again.
-5. Re-read V_VDET at the running step at the read interval. If P falls under T - h, move up one step and read
-   again. The step is not moved down by the re-read.
+4. To choose the held step, start at the full step and move down one step while the step below reads T or
+   more: set PWR one step lower, wait (the table below), read V_VDET, and go back up one step if P is under T.
+   The full step is held when even its own P is under T.
+5. Re-read V_VDET at the running step at the read interval. If P falls under T - h, move up one step, wait and
+   read again.
 
 The read interval must be short enough that the rails and the temperature move less between two reads than the
 moves of the second table below. That table gives, at each corner, the step that the model holds at 27 C and

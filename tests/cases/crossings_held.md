@@ -3,9 +3,9 @@
 
 ## staircase: the held step, detector, spacing, stress and settling
 
-| corner | held_step | held_pout_dbm | held_de_pct | de_s3_pct | held_pdrain_mw | held_p12_mw | held_pdc_mw | held_margin_db | det_err_max_db | step_min_db | span_db | vds_max_v | vgd_max_v | settle_ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| x_ff_hot | 2 | 7.812 | 40.5 | 45.2 | 14.9 | 18.1 | 33 | 0.31 | 0.42 | 1.9 | 7.1 | 1.4 | 1.2 | 9.9 |
-| x_ss_cold_hi | 1 | 8.6 | 38.25 | 56.6 | 18.9 | 21.4 | 40.3 | 1.1 | 0.3 | 1.6 | 5.2 | 2.1 | 1.9 | 6.1 |
+| corner | held_step | held_pout_dbm | held_de_pct | de_s3_pct | held_pdrain_mw | held_p12_mw | held_pdc_mw | held_margin_db | under_step | under_margin_db | det_err_max_db | step_min_db | span_db | vds_max_v | vgd_max_v | settle_ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| x_ff_hot | 2 | 7.812 | 40.5 | 45.2 | 14.9 | 18.1 | 33 | 0.31 | 1 | 0.9 | 0.42 | 1.9 | 7.1 | 1.4 | 1.2 | 9.9 |
+| x_ss_cold_hi | 1 | 8.6 | 38.25 | 56.6 | 18.9 | 21.4 | 40.3 | 1.1 | 0 | 2.2 | 0.3 | 1.6 | 5.2 | 2.1 | 1.9 | 6.1 |
 
 ## Rows missed or not measured
