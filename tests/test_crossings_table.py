@@ -124,6 +124,16 @@ def test_table_carries_figures_and_misses(tmp_path):
     assert "| ss_hot | fin_2440000000.0 | 7.2 | 36.5 | 0.01 |" in text
 
 
+def test_staircase_misses_are_listed(tmp_path):
+    runs = make_runs(tmp_path)
+    write(runs / "staircase" / HI / "spec" / "table.md", TABLE)
+    done, out = table(tmp_path, runs)
+    assert done.returncode == 0, done.stderr
+    missed, elsewhere = out.read_text().split("## Rows that the specification sets at other corners")
+    assert f"{HI} (staircase): pout: 4.8 dBm against at least 5" in missed
+    assert f"{HI} (staircase): pout_typ: 4.8 dBm against at least 7" in elsewhere
+
+
 @pytest.mark.parametrize("pouts", [(4.8123, 5.3, 5.6), (5.6, 5.3, 4.8123)])
 def test_summary_picks_the_worst_in_either_order(tmp_path, pouts):
     done, out = table(tmp_path, make_runs(tmp_path, pouts=pouts))
