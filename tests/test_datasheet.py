@@ -389,6 +389,8 @@ def test_held_step_at_corners_and_crossings(project):
     assert ("| x_ss_cold_hi | 1 | 8.60 | 38.2 | 56.6 | 18.9 | 21.4 | 40.3 | extracted core, `make crossings` at "
             "commit a7f9136, the staircase at commit b8e0247 |") in text
     assert "stretch row on drain efficiency (40% at tt) judges the full step" in text
+    # the crossing table's ss_cold run (the rail move's) is left to the sign-off run's row
+    assert "| ss_cold | 2 |" in text and "| ss_cold | 3 | 9.26" not in text
     runs[0].figures["held_step"] = 1.5
     with pytest.raises(datasheet.DatasheetError, match="held step 1.5 is none of 0 to 3"):
         datasheet.held_block(runs, project, "abc1234", CASES / "crossings_held.md")

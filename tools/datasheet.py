@@ -809,7 +809,9 @@ def held_block(runs, config, commit, crossings_path=CROSSINGS):
     for corner in CORNERS:
         values = {name: figure_of(chosen[corner], name) for name in HELD_COLUMNS}
         rows.append([corner, values, f"{source_label('staircase', runs, config)}, sign-off run at commit {commit}"])
-    rows += [[corner, values, f"extracted core, `make crossings` at {made}"] for corner, values in crossing_rows.items()]
+    # the crossing table's runs at a corner of the sign-off run (the rail move's) are the sign-off run's to give
+    rows += [[corner, values, f"extracted core, `make crossings` at {made}"] for corner, values in crossing_rows.items()
+             if corner not in CORNERS]
     for corner, values, _ in rows:
         if values["held_step"] not in STEPS:
             raise DatasheetError(f"{corner}: held step {values['held_step']:g} is none of 0 to 3")
