@@ -4,7 +4,7 @@ anaverra design review
 
 The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11); the review of
-the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31, and the review of the power steps and their trim R32 to R38. The table keeps each failing case, its severity, the fix and the run
+the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31, the review of the power steps and their trim R32 to R38, and the review of the power control, the macro and the Class-F variant R39 to R46. The table keeps each failing case, its severity, the fix and the run
 that covers it. R1 to R11 give the figures of the first whole circuit (schematic: transistors, generated coil
 models, estimated wire loads); R12 to R18 give those of the core with the switch, drv_last and the detector
 drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches named, as in
@@ -259,9 +259,14 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - The trim retaken at each corner's own temperature and rails, while a part is trimmed once at test: an ff
        part's held step judged nowhere.
      - serious
-     - Not built here: the trim is the next step of the plan. The staircase prints every step at every corner at
-       its own rails (ss_hot: 7.19 / 4.26 / 1.50 / -0.98 dBm, extracted, ``staircase``), the figures the trim's threshold needs.
-     - ``staircase`` at every corner (printed steps); the trim's own bench is the next step.
+     - The trim once at test is replaced by a step held in operation: the controller reads the detector through
+       TEST, converts each reading with K and holds the lowest step whose estimate reaches T = 7.5 dBm, re-reading
+       it (R42). The staircase reads TEST as the controller does and prints the held step at each corner's own
+       temperature and rails: tt step 2 (8.23 dBm), ss_hot and ss_cold the full step (7.19 and 9.26 dBm), ff_cold
+       step 1 (9.35 dBm) (extracted core, ``staircase``, ``signoff sim`` at commit fa946ef); the ff part hot with the
+       low rails (x_ff_hot) holds the full step at 8.33 dBm (``make crossings``).
+     - ``held_pout`` (at least 5 dBm), ``held_pout_typ`` (7 dBm at tt), ``held_det_err`` and ``held_de`` at every
+       corner (``staircase``); the crossings' staircase.
    * - R33
      - A PWR step into a 3:1 load: a slice driven with its bias off for a clock, its gate near -0.5 V while the
        others keep the drain at 2.73 V.
@@ -283,10 +288,12 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
    * - R35
      - The trim's window at ff_cold between two steps fits by luck.
      - serious
-     - Not built here: the trim is the next step. The weights were chosen against tt's span and ff_cold's steps
-       together (entry 33): at ff_cold the steps are 1.47 to 1.84 dB (7.52 / 9.36 / 11.05 / 12.52 dBm, extracted,
-       ``staircase``).
-     - ``staircase`` at ff_cold (printed steps, ``step_spacing``); the trim's bench is the next step.
+     - No ceiling is set: the held step is the lowest whose estimate reaches T. At ff_cold the steps are 1.47 to
+       1.84 dB apart (7.52 / 9.35 / 11.05 / 12.52 dBm) and step 1 is held at a margin of 1.63 dB; step 0's estimate
+       is 0.17 dB under T, within the detector's error there, and were it held it gives 7.52 dBm, over both held
+       rows (extracted core, ``staircase``, ``signoff sim`` at commit fa946ef). The staircase prints the margins
+       of the held step and of the step under it.
+     - ``staircase`` at ff_cold (``step_spacing``, ``held_pout``; held_margin_db and under_margin_db printed).
    * - R36
      - The planted logic fault passes a bits-a-clock-apart case taken in the direction of travel.
      - minor
@@ -323,8 +330,30 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - Planned for the Class-F variant: its own model of its network and its own fit, counted in the CI budget.
        Not built.
      - Planned: the variant's model bench at tt; a fit test on an AC file with known element values.
-@@R41@@
-@@R42@@
+   * - R41
+     - CI's time: the faults phase lasts as long as its longest fault, and the model's fault reran the model bench
+       at four corners (444 s of a 446 s phase); a least-step pa run in that bench would add to it.
+     - serious
+     - The model bench is two benches: ``model`` (the fit and a full-step pa run) and ``model_least`` (the fit and
+       a least-step pa run). ``trap_cap_size`` is aimed at ``model_agree_typ``, the full step at tt alone, so that
+       it reruns the fit and one pa run: 0.574 dB against 0.165 dB without it (schematic-level model against the
+       extracted core, model bench at tt, model of commit b1d86bd). The Class-F variant stands in
+       ``signoff/pending`` until it is counted in runs. CI's wall time and the faults phase's are in the README.
+     - CI's wall time and the faults phase's time (README, section 4); ``trap_cap_size`` caught by
+       ``model_agree_typ``.
+   * - R42
+     - A held step under a rail move: an ss part at -40 C with the high rails holds a low step; the rails then
+       fall and the same step gives under 5 dBm.
+     - serious
+     - The controller re-reads the held step and steps up while the estimate is under T - h (T 7.5 dBm, h 0.5 dB,
+       ``benches/power_control.inc``); the datasheet states T, h, the read interval and the moves of the rails
+       and temperature a held step survives, from the model's frozen sweeps. As built (extracted core,
+       ``make crossings`` at commit e2ee666, staircase at each corner's rails): x_ss_cold_hi holds step 1 at
+       8.39 dBm (estimate 8.58 dBm); at ss_cold's rails that step gives 4.64 dBm with an estimate of 4.91 dBm,
+       under T - h, so the re-read steps up; it stops at step 2, 7.00 dBm (estimate 7.17 dBm). ss_cold chosen
+       afresh holds the full step.
+     - ``make crossings`` (the rail-move case, outside CI, ``doc/crossings.md``); the model's ``frozen_temp`` and
+       ``frozen_supply`` sweeps (``doc/model_sweeps.csv``).
    * - R43
      - The macro as ``pa_core`` without the coils: its pins would be the enables, not the datasheet's; the coils'
        terminals are not its ports; LVS would meet ``pa_core``'s ideal estimates; the runs to the coils add
@@ -350,7 +379,13 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        built.
      - Planned: the calculator's test against Table III of the Class-E/F design routine paper, with C5
        at 0.176 pF.
-@@R46@@
+   * - R46
+     - The stretch efficiency is a full-step figure, while tt holds a lower step in operation.
+     - minor
+     - The datasheet gives the held step's drain efficiency beside the full step's and says that the stretch row
+       (40% at tt) judges the full step. tt holds step 2 at 39.5% against 48.9% at the full step (extracted core,
+       ``staircase``); ``held_de`` holds the held step to the specification's 22% at every corner.
+     - ``staircase`` (``held_de`` at every corner); the datasheet's held-step table.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

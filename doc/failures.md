@@ -350,3 +350,54 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   against the run's last point, and the single print happens only when both checks pass. The same guards hold the
   detector reads added for the held step (TM_ON, TM_SEL and the VREP window). `tests/test_staircase.py` has a late
   edge in the up pass and a VREP window past the run, and both print nothing.
+
+## 35. Logic bench stalled when the model drew the 1.2 V rail's current a step
+- **Failed:** with the model drawing the 1.2 V rail's current from the slice enables, the logic bench (pa_ctrl in
+  Icarus with the model) stopped on a time step too small at the first PWR change.
+- **Cause:** the enables' thresholds sit at half the 1.2 V rail, and the rail came through 0.5 ohm and 0.5 nH; the
+  current step rang the rail under ground, which moved the enables, which moved the current.
+- **Fix:** the logic bench's 1.2 V rail comes through 0.5 ohm alone; the drain rail keeps its 0.5 nH. The whole
+  circuit's benches keep their bond-wire inductances.
+
+## 36. The model's drive fit from separate rails a block
+- **Failed:** the first `drv_steps` run gave each block its own ideal 1.2 V rail, and the full step's duty came out
+  at 49.8%, away from the `drv_edge` run that the model's full step had been fitted on.
+- **Cause:** in `drv_edge` and in the whole circuit the blocks share one rail through 0.5 ohm and 0.5 nH; its droop
+  sets the duty and the gate levels. Separate ideal rails removed the droop.
+- **Fix:** one shared rail as in `drv_edge`, with a zero-volt source a block to read each block's current.
+
+## 37. The model's detector read high at low output
+- **Failed:** the model's detector, a square-law relation above a floor, read 0.2 to 0.5 dB over the block's own
+  transfer at the lower steps (model against `det_transfer` at the same RFOUT peaks).
+- **Cause:** the detector's diode leaves its square-law region over the range of the steps (3 to 12.5 dBm); one
+  relation fitted at the full step does not follow it down.
+- **Fix:** the model carries the block's measured transfer: VDET - VREP at each of the `det_transfer` run's RFOUT
+  peaks, joined by straight lines, the first point being the floor with no output. Each corner's table is read from
+  that corner's run.
+
+## 38. The model's held step at ss_cold (three attempts)
+- **Failed:** the model bench holds step 2 at ss_cold (model 7.43 dBm, estimate 7.70 dBm), where the transistors
+  hold the full step (`staircase`: step 2 at 7.00 dBm with an estimate of 7.17 dBm, under T = 7.5 dBm). The other
+  three corners agree (tt 2, ss_hot 3, ff_cold 1). Model runs (`signoff sim` of the model bench at each corner, the
+  model of commit b1d86bd) against the extracted core's staircase.
+- **Cause:** at ss_cold step 2 sits 0.50 dB under T in the transistors and the model's step 2 0.43 dB over theirs;
+  the model's other steps there are within 0.47 dB. Where the error comes from within the model's lower steps was
+  not found: each change below moved ss_cold's step 2 only with the typical corner's figures.
+- **Attempts:**
+
+  | attempt | change | ss_cold step 2, model, dBm | held at ss_cold | cost |
+  |---|---|---|---|---|
+  | 1 | the channel's loss weighted by each step's share of the drain current | 7.36 to 7.39 | 2 | none |
+  | 2 | the full step's gate level at every step and corner | under T | 3 | tt step 1 0.71 dB low |
+  | 3 | the gate edge's time constant times 1.5 | under T | 3 | tt full step 0.33 dB low |
+
+  Attempts 2 and 3 were tuned on the whole circuit's answer and moved the typical corner's figures the wrong way;
+  none is taken.
+- **Open:** listed in `signoff/pending` as `model_held_step_ss_cold`. The held step is judged on the transistors
+  (`staircase`); the model's held-step sweeps are records, and at ss_cold they start one step under the transistors'.
+
+## 39. A comparison in an ngspice `let` was taken as a redirection
+- **Failed:** a guard in the staircase's control block written with `>` did not compare: ngspice took the line's
+  `>` as output redirection.
+- **Cause:** in an ngspice control line `>` and `<` redirect output and input.
+- **Fix:** comparisons in the control blocks use `gt`, `lt`, `ge` and `le`.
