@@ -5,6 +5,8 @@ import importlib.util
 import subprocess
 import sys
 
+import math
+
 import pytest
 
 from conftest import ROOT
@@ -409,6 +411,35 @@ def test_covered_interval_in_both_orders(order):
     assert datasheet.covered([(-40, 7.0), (27, 4.8), (105, 3.0)][::order], 27, 5.0) is None
     with pytest.raises(datasheet.DatasheetError, match="does not hold 0.8"):
         datasheet.covered([(1.08, 6), (1.32, 7)][::order], 0.8, 5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_move_from_t_to_the_floor_in_both_orders(order):
+    # rising with the rail: T 7.5 reached at 0.85 V, 5 dBm at 0.75 V: a move of 0.1 V
+    rising = [(0.72, 4.4), (0.76, 5.2), (0.80, 6.0), (0.84, 7.3), (0.88, 8.1)][::order]
+    assert datasheet.level_spans(rising, 5.0, False) == [(0.72, pytest.approx(0.75))]
+    assert datasheet.step_move(rising, 7.5, 5.0) == pytest.approx(0.85 - 0.75)
+    # falling with temperature: T at 0 C, 5 dBm at 60 C
+    falling = [(-40, 9.5), (0, 7.5), (60, 5.0), (105, 3.0)][::order]
+    assert datasheet.step_move(falling, 7.5, 5.0) == pytest.approx(60.0)
+    # over T at both ends and under 5 dBm in the middle: T at -35 and 85.5 C, 5 dBm at -10 and 53 C;
+    # the nearer pair counts (25 C, not 32.5 C)
+    dip = [(-40, 8.0), (0, 4.0), (40, 4.0), (105, 9.0)][::order]
+    assert datasheet.step_move(dip, 7.5, 5.0) == pytest.approx(25.0)
+    assert datasheet.step_move([(0.72, 4.0), (0.88, 7.0)][::order], 7.5, 5.0) is None
+    assert datasheet.step_move([(0.72, 8.0), (0.88, 9.0)][::order], 7.5, 5.0) == math.inf
+
+
+def test_step_moves_from_the_sweeps():
+    _, rows = datasheet.read_sweeps(CASES / "model_sweeps_held.csv")
+    moves = datasheet.step_moves_rows(rows, 7.5, 5.0)
+    assert [row[:2] for row in moves[:4]] == [["tt", 3], ["tt", 2], ["tt", 1], ["tt", 0]]
+    # tt step 1 over the rails: 4.6 / 6.2 / 7.8 dBm at 0.72 / 0.8 / 0.88 V: T at 0.865 V, 5 dBm at 0.74 V
+    assert moves[2] == ["tt", 1, "0.125 V", "never chosen: under T"]
+    assert moves[0][2] == "any (never under 5 dBm on the path)"
+    assert moves[3] == ["tt", 0, "never chosen: under T", "never chosen: under T"]
+    with pytest.raises(datasheet.DatasheetError, match="no supply path at"):
+        datasheet.step_moves_rows([row for row in rows if row["sweep"] != "supply"], 7.5, 5.0)
 
 
 def test_moves_from_the_frozen_sweeps():

@@ -846,8 +846,9 @@ def covered(points, start, floor):
 
 
 def moves_rows(sweeps, floor):
-    """For each corner and frozen step: the temperature and rails over which its output stays at
-    floor or above, from 27 C and 1.2/0.8 V where it was chosen."""
+    """For each corner and the step chosen at 27 C and 1.2/0.8 V, frozen: the temperature (at the
+    corner's rails) and the rails (at the corner's temperature) over which its output stays at floor
+    or above, on the path's stretch that holds 27 C or 0.8 V."""
     rows = []
     groups = sorted({(row["corner"], row["step"]) for row in sweeps if row["sweep"].startswith("frozen_")},
                     key=lambda key: (CORNERS.index(key[0]) if key[0] in CORNERS else len(CORNERS), -key[1]))
@@ -868,6 +869,53 @@ def moves_rows(sweeps, floor):
                 marks = ["" if not math.isclose(value, end) else " (path's end)" for value, end in zip(span, ends)]
                 cells.append(f"{span[0]:.3g}{marks[0]} to {span[1]:.3g}{marks[1]}")
         rows.append([corner, step, *cells])
+    return rows
+
+
+def level_spans(points, level, above):
+    """The intervals of a path, linear between points, over which it is at level or above (above) or
+    under it (not above)."""
+    points = sorted(points)
+    spans, start = [], points[0][0] if (points[0][1] >= level) == above else None
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if (y0 >= level) != (y1 >= level):
+            cross = x0 + (x1 - x0) * (y0 - level) / (y0 - y1)
+            if start is None:
+                start = cross
+            else:
+                spans.append((start, cross))
+                start = None
+    if start is not None:
+        spans.append((start, points[-1][0]))
+    return spans
+
+
+def step_move(points, t_hold, floor):
+    """How far a path may move from any point where the output reaches T before it falls under
+    floor: None where it never reaches T, inf where it never falls under floor."""
+    held, under = level_spans(points, t_hold, True), level_spans(points, floor, False)
+    if not held:
+        return None
+    return min((max(a0 - b1, b0 - a1, 0.0) for a0, a1 in held for b0, b1 in under), default=math.inf)
+
+
+def step_moves_rows(sweeps, t_hold, floor):
+    """For each corner and step: the drain rail's move (at the corner's temperature) and the
+    temperature's (at the corner's rails) that the step, chosen at T or over, survives at floor or above."""
+    rows = []
+    for corner in [c for c in CORNERS if any(row["corner"] == c for row in sweeps)]:
+        for step in sorted(STEPS, reverse=True):
+            cells = []
+            for sweep, axis, unit in (("supply", "vdrain_v", "V"), ("temp", "temp_c", "C")):
+                path = [(row[axis], row["pout_dbm"]) for row in sweeps
+                        if row["sweep"] == sweep and row["corner"] == corner and row["step"] == step]
+                if len(path) < 2:
+                    raise DatasheetError(f"the model sweeps hold no {sweep} path at {corner}, step {step}")
+                move = step_move(path, t_hold, floor)
+                cells.append("never chosen: under T" if move is None else
+                             f"any (never under {floor:g} dBm on the path)" if move == math.inf else
+                             f"{move:.3g} {unit}")
+            rows.append([corner, int(step), *cells])
     return rows
 
 
@@ -900,10 +948,15 @@ def power_control_block(runs, config, commit, sweeps_path):
              f"{t_hold - hyst:g} dBm; K = {k:.4f} V/V (Section 6.3).\n\n")
     text += table(["wait from the pin change", "rule, latest", *(f"{mhz} MHz, ns" for mhz in CLOCKS_MHZ), "source"],
                   waits)
-    text += "\n" + table(["corner", "step held at 27 C, 1.2/0.8 V", "temperature held over, C",
-                          "drain rail held over, V (the 1.2 V rail moves with it)"], moves_rows(sweeps, floor))
-    return text + (f"\nOutput at least {floor:g} dBm with the step frozen where it was chosen; from the {model}, "
-                   f"frozen_temp and frozen_supply rows.\n")
+    text += "\n" + table(["corner", "step held at 27 C, 1.2/0.8 V", "temperature held over, C (corner's rails)",
+                          "drain rail held over, V (corner's temperature; the 1.2 V rail with it)"],
+                         moves_rows(sweeps, floor))
+    text += (f"\nOutput at least {floor:g} dBm with the step frozen where it was chosen; from the {model}, "
+             f"frozen_temp and frozen_supply rows.\n\n")
+    text += table(["corner", "step", "drain rail's move covered, V (corner's temperature; the 1.2 V rail with it)",
+                   "temperature's move covered, C (corner's rails)"], step_moves_rows(sweeps, t_hold, floor))
+    return text + (f"\nAt each step, the least move from a point where the step's output is {t_hold:g} dBm (T) or "
+                   f"more to one where it is under {floor:g} dBm; from the {model}, supply and temp rows.\n")
 
 
 def power_blocks(runs, config, commit, sweeps_path, crossings_path=CROSSINGS):

@@ -62,16 +62,14 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` at commit ea069a0, run outside CI on 8 cores (30
-minutes, SIGNOFF PASS: 55 of 55 rows, 6 of 6 faults caught), except the `staircase` and `bias_check` figures, which
-are from `signoff sim` runs of their decks as committed after it (shorter segments, the same circuits; named in
-their rows). pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources;
+The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit 8ac94ee (`.ci/run` on a clean
+clone, 8 cores; SIGNOFF PASS: 63 of 63 rows, 7 of 7 faults caught). pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources;
 every whole-circuit bench but `staircase` runs the full step, PWR = 3 (`standby` with every enable low). The
 transistor figures are on the extracted core: the switch, drv_last and the detector are simulated from their
 extracted netlists, regrouped into the drawn instances (capacitance only, with pa_core's estimated metal
 resistance), while drv_front, gate_bias, load_net and test_mux are simulated from their schematics; signoff labels
-such rows "on the schematic" because four blocks have no layout. The model rows come from the `model` bench, the
-Verilog-A model with parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V
+such rows "on the schematic" because four blocks have no layout. The model rows come from the `model` and `model_least`
+benches, the Verilog-A model with parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V
 27 C, ss_hot 1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row
 says otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 
@@ -86,8 +84,12 @@ says otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 | total DC power, mW | <= 70 at tt | 61.6 | | | | extracted core, `pa` |
 | output after loss of drive, dBm | <= -40 | -138 | -152 | -145 | -134 | extracted core, `idle` |
 | power ripple over the band, dB | <= 1.0 | 0.18 | 0.16 | 0.25 | 0.16 | model, `model` |
-| model against transistors, dB | <= 0.5 | 0.15 | 0.17 | 0.16 | 0.29 | model and extracted core, `model` |
-| stretch: drain efficiency at tt, % | >= 40 | 48.9 | | | | extracted core, `pa` |
+| model against transistors, dB | <= 0.5 | 0.16 | 0.12 | 0.12 | 0.28 | model and extracted core, `model` |
+| stretch: drain efficiency at tt, full step, % | >= 40 | 48.9 | | | | extracted core, `pa` |
+| held step (section 2.1) | | 2 | 3 | 3 | 1 | extracted core, `staircase` |
+| output power at the held step, dBm | >= 7 at tt, >= 5 | 8.23 | 7.19 | 9.26 | 9.35 | extracted core, `staircase` |
+| drain efficiency at the held step, % | >= 22 | 39.5 | 38.5 | 51.9 | 42.0 | extracted core, `staircase` |
+| detector estimate's error, worst step of 5 dBm or more, dB | <= 0.5 | 0.13 | 0.30 | 0.25 | 0.37 | extracted core, `staircase` |
 
 The logic and its flow are judged once (`logic` and `flow`, same run), as the next table gives.
 
@@ -122,14 +124,16 @@ run, are in the next table.
 | output after the drive stops high, dBm | <= -40 | -129 | -142 | -137 | -135 | extracted core, `idle` |
 | drain current after loss of drive, low / high, mA | <= 1 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | extracted core, `idle` |
 | drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 38.5 | 55.9 | 51.8 | 27.1 | drv_last extracted, `drv_edge` |
-| gate pull-down after loss of drive, worst slice, ns | <= 10 | 4.48 | 5.75 | 5.42 | 3.52 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
-| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 4.57 | | | | drv_last and switch extracted, `bias_check` (run at ea069a0) |
-| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.42 / 0.75 | 0.83 / 2.48 | 1.84 / 3.48 | 1.39 / 1.54 | drv_last and switch extracted, `bias_check` (`signoff sim`, committed deck) |
+| gate pull-down after loss of drive, worst slice, ns | <= 10 | 4.48 | 5.75 | 5.42 | 3.52 | drv_last and switch extracted, `bias_check` |
+| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 4.57 | | | | drv_last and switch extracted, `bias_check` |
+| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.42 / 0.75 | 0.83 / 2.48 | 1.84 / 3.48 | 1.39 / 1.54 | drv_last and switch extracted, `bias_check` |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
 | network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 30.6 | 31.8 | 23.1 | schematic load_net, `load_net_ac` |
 | detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.39 | 0.20 | 0.20 | extracted detector, `det_transfer` |
 | detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.9 | -2.1 | -2.0 | extracted detector, `det_transfer` |
 | TEST settling after TM_SEL turns, to 1 mV, ns | <= 20 | 8.3 | 9.3 | 13.9 | 7.9 | schematic test_mux, `mux_check` |
+| model against transistors at the least step, dB | <= 0.5 | 0.33 | 0.14 | 0.47 | 0.19 | model and extracted core, `model_least` |
+| model against transistors on the 1.2 V rail's power, full / least step, % | <= 10 | 7.8 / 2.5 | 7.8 / 2.1 | 8.7 / 2.5 | 6.9 / 2.3 | model and extracted core, `model`, `model_least` |
 
 The rails' power at 2.44 GHz (`pa`, same run): drain 22.3 / 13.6 / 16.2 / 30.8 mW and 1.2 V rail 39.3 / 28.7 /
 28.9 / 50.9 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
@@ -140,18 +144,20 @@ control logic, which draws nothing through d_cosim: 82.9 uW clocked at 50 MHz an
 (`flow`). The settling row is met with less room than before: EN now acts two clock edges later, once PWR is taken,
 so pa's windows start 15 ns after BIAS_EN0 instead of 23 ns.
 
-### 2.1 Power steps
+### 2.1 Power steps and the held step
 
 PWR[1:0] sets four steps. One `staircase` run a corner, at the corner's own rails, starts at the full step and
 steps PWR down to 0 and back up to 3, one step a 40 ns segment, with pa_ctrl in the run; each step is measured
-over 20 cycles at least 30 ns after its slice's enable edge. The figures are from `signoff sim
-signoff/anaverra.toml staircase --corner C --samples 0` on the committed deck (extracted core; the down pass;
-the up pass reads the same within 0.001 dB).
+over 20 cycles at least 30 ns after its slice's enable edge. TEST_EN is high through the run: the bench reads VDET
+at TEST in each step's window of the down pass and VREP once in a window of its own (TEST_SEL low), converts them
+with K as the production test does, and picks the held step as the controller would (section 3): from the full
+step down while the step below reads T = 7.5 dBm or more. The figures are from the same CI run (extracted core;
+the down pass; the up pass reads the same within 0.001 dB). An error is the estimate less the output.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| output power, steps 3 / 2 / 1 / 0, dBm | 10.37 / 8.23 / 5.93 / 3.71 | 7.19 / 4.26 / 1.50 / -0.98 | 9.26 / 7.00 / 4.64 / 2.35 | 12.52 / 11.05 / 9.36 / 7.52 |
-| drain efficiency, % | 48.9 / 39.5 / 31.0 / 24.3 | 38.5 / 28.8 / 21.5 / 16.2 | 52.0 / 41.9 / 32.8 / 25.4 | 57.9 / 50.2 / 42.0 / 34.3 |
+| output power, steps 3 / 2 / 1 / 0, dBm | 10.37 / 8.23 / 5.93 / 3.71 | 7.19 / 4.26 / 1.50 / -0.98 | 9.26 / 7.00 / 4.64 / 2.35 | 12.52 / 11.05 / 9.35 / 7.52 |
+| drain efficiency, % | 48.9 / 39.5 / 31.0 / 24.3 | 38.5 / 28.8 / 21.5 / 16.2 | 51.9 / 41.9 / 32.8 / 25.4 | 57.9 / 50.2 / 42.0 / 34.3 |
 | drain rail, mW | 22.3 / 16.8 / 12.6 / 9.7 | 13.6 / 9.3 / 6.6 / 4.9 | 16.2 / 11.9 / 8.9 / 6.8 | 30.8 / 25.4 / 20.5 / 16.4 |
 | 1.2 V rail, mW | 39.3 / 21.5 / 14.8 / 11.3 | 28.7 / 15.9 / 11.0 / 8.4 | 28.9 / 16.1 / 11.0 / 8.4 | 50.9 / 28.0 / 19.3 / 14.7 |
 | total DC power, mW | 61.6 / 38.4 / 27.5 / 21.0 | 42.3 / 25.2 / 17.5 / 13.3 | 45.1 / 28.0 / 19.9 / 15.2 | 81.7 / 53.4 / 39.8 / 31.2 |
@@ -160,40 +166,69 @@ the up pass reads the same within 0.001 dB).
 | V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.36 / 1.18 | 1.56 / 1.37 | 2.14 / 1.97 |
 | V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.42 / 1.59 | 1.17 / 1.04 / 1.08 / 1.18 | 1.16 / 1.18 / 1.24 / 1.37 | 1.87 / 1.81 / 1.82 / 1.97 |
 | vbias of slices 1 to 3, lowest / highest over the three, V | -0.012 / 0.936 | -0.007 / 0.926 | -0.044 / 0.957 | -0.013 / 0.916 |
-| settling after the worst change, ns | 8.0 | 11.7 | 12.1 | 5.5 |
+| settling after the worst change, ns | 8.0 | 12.1 | 12.1 | 5.6 |
 | deepest dip after a change, dB | 0.38 | 0.33 | 0.69 | 0.24 |
+| detector estimate, steps 3 / 2 / 1 / 0, dBm | 10.41 / 8.28 / 6.06 / 4.06 | 7.49 / 4.76 / 2.53 / 0.94 | 9.51 / 7.17 / 4.91 / 2.83 | 12.15 / 10.79 / 9.13 / 7.33 |
+| estimate's error, dB | +0.04 / +0.05 / +0.13 / +0.35 | +0.30 / +0.50 / +1.03 / +1.92 | +0.25 / +0.18 / +0.27 / +0.48 | -0.37 / -0.26 / -0.23 / -0.19 |
+| VREP at TEST, V | 0.6303 | 0.6260 | 0.6844 | 0.6280 |
+| held step | 2 | 3 | 3 | 1 |
+| held step's output / drain efficiency, dBm / % | 8.23 / 39.5 | 7.19 / 38.5 | 9.26 / 51.9 | 9.35 / 42.0 |
+| held step's drain / 1.2 V rail / total DC, mW | 16.8 / 21.5 / 38.4 | 13.6 / 28.7 / 42.3 | 16.2 / 28.9 / 45.1 | 20.5 / 19.3 / 39.8 |
+| held step's estimate over T / step under it, its estimate under T, dB | +0.78 / 1, 1.44 | -0.01 / 2, 2.74 | +2.01 / 2, 0.33 | +1.63 / 0, 0.17 |
 
 The rows on the staircase: adjacent steps 1.5 to 3.5 dB apart and a span of at least 6 dB at tt, at least 0.5 dB
-apart at every corner, V(D,S) and every slice's V(D,G) at most 3.0 V, and each step within 0.1 dB of its output
-30 ns after the slice's last enable edge. The least step at ss_hot is under 0 dBm and ff_cold's span is 5.0 dB:
-neither has a row, and the trim of the next step takes the steps at every corner as printed here. Into a 3:1 load
-at 315 degrees and 0.88 V (`vswr`, extracted, ff_cold), slice 3 going out reads 2.75 / 2.45 V (V(D,S) / V(D,G)),
-coming back in 2.79 / 2.69 V (the run's worst, on slice 3's gate), and the EN fall (BIAS_EN0 and slices 1 to 3
-first, DRV_EN0 20 ns later) 2.75 / 2.40 V. The EN fall of the circuit before the slices, run the same way on its
-extracted core, gave V(D,G) 2.58 V with the gate at -0.47 V.
+apart at every corner, V(D,S) and every slice's V(D,G) at most 3.0 V, each step within 0.1 dB of its output
+30 ns after the slice's last enable edge, and at the held step: output at least 5 dBm (7 dBm at tt), drain
+efficiency at least 22%, and the estimate within 0.5 dB at every step of 5 dBm or more. The held output spans
+7.19 to 9.35 dBm over the four corners, against 7.19 to 12.52 dBm at the full step, and the held step's DC power
+38.4 to 45.1 mW against 42.3 to 81.7 mW. ss_hot holds the full step although its estimate is 0.01 dB under T:
+nothing higher is there. At ff_cold step 0's estimate is 0.17 dB under T, within the detector's error there;
+held, it would give 7.52 dBm. The detector reads high at the low steps (+1.9 dB at -0.98 dBm, ss_hot), which
+keeps the controller off steps whose output is under 5 dBm: with h = 0.5 dB, an output under 5 dBm reads under
+T - h = 7 dBm at every corner. Into a 3:1 load at 315 degrees and 0.88 V (`vswr`, extracted, ff_cold), slice 3
+going out reads 2.75 / 2.45 V (V(D,S) / V(D,G)), coming back in 2.79 / 2.69 V (the run's worst, on slice 3's gate),
+and the EN fall (BIAS_EN0 and slices 1 to 3 first, DRV_EN0 20 ns later) 2.75 / 2.40 V.
+
+The model holds the same step as the transistors at tt, ss_hot and ff_cold (2, 3 and 1) and one step lower at
+ss_cold (step 2 at 7.43 dBm in the model, where the transistors' step 2 gives 7.00 dBm with an estimate of 7.17 dBm,
+under T); listed in `signoff/pending` after three recorded attempts (design failures, entry 38).
 
 ### 2.2 Sign-off
 
 The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
 alone on the regrouped netlists: DRC, LVS and one row each. The planted faults, each caught in the run above: the
 drawn switch's gate drop left off one of slice 3's cells (LVS), the hold-node resistor ten times too long
-(pulldown), slice 1's series resistor drawn to slice 0's vbias (least_step_vbias: 157.8 mV at tt against 0.25 mV on the deck of commit ea069a0),
-the trap capacitor drawn 30 um square instead of 21.5 um (model_agree), the trap coil taken from the pi coil's line
-(h2_reject: about 19 dB at every corner against 23.1 dB or more), BIAS_EN raised with DRV_EN in pa_ctrl and PWR
-taken on a single sample (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from the
-sign-off run at commit ea069a0 (`make datasheet`), and the model's sweeps (`doc/model_sweeps.csv`) were written by
-`make sweeps MODEL_RUN=build/signoff/anaverra` from that run's fits. The CI run of commit 34f701a on a clean clone beside the shared folder, with an empty HOME, took 25.1 minutes on 8
-cores (`make test` 1506 s; anaverra's rows 983 s and faults 381 s) and ended SIGNOFF PASS on all four
-configurations; `bias_check` then went to the pa bench's 5 ps step limit (the same figures in 60% of the time). A
-pa run takes about 80 to 100 s of CPU on the sliced, regrouped core, and a staircase run 250 to 340 s.
+(pulldown), slice 1's series resistor drawn to slice 0's vbias (least_step_vbias: 168.3 mV at ss_cold against
+1.84 mV), the trap capacitor drawn 30 um square instead of 21.5 um (model_agree_typ: 0.574 dB at tt against
+0.165 dB), the trap coil taken from the pi coil's line (h2_reject: 18.6 to 19.7 dB against 23.1 dB or more),
+BIAS_EN raised with DRV_EN in pa_ctrl, PWR taken on a single sample, and the model's slice weights taken in reverse
+order (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from that run (`make datasheet`),
+and the model's sweeps (`doc/model_sweeps.csv`) were written by `make sweeps MODEL_RUN=build/signoff/anaverra` from
+its fits.
 
-The crossings in `doc/crossings.md` (`make crossings`, 20 minutes on 8 cores) are from commit b9491aa, before the
-slices, on the regrouped extracted core with pa_ctrl in the run; they were not rerun on the sliced core. Output
-power was at least 7.26 dBm and drain efficiency at least 38.3% at every crossing and band edge, H2 at most -37.5
-dBc, and the switch saw at most 2.71 V into a 3:1 load (ff, -40 C, cap wcs, 0.88 V). Standby at ff and 105 C with
-the low rails was 8.7 uA. Two project rows were missed there and are listed in `signoff/pending`: the switch's
-off-state current at ff and 105 C, 0.167 mA against 0.1, after three recorded attempts (design failures, entry 17),
-and the drain at turn-on at ss, -40 C and the high rails, 1.27 V at 2.4835 GHz against the 1.25 V regression bound.
+The CI run of commit 8ac94ee on a clean clone beside the shared folder, with an empty HOME, took 23.0 minutes on 8
+cores (`make test` 1380 s: 281 pytest tests in 181 s, anaverra's rows 1016 s and its faults 122 s) and ended
+SIGNOFF PASS on all four configurations. The faults phase lasts as long as its longest fault, `trap_cap_size`
+(about 121 s: the model's fit and one pa run at tt); `bias_slice_shared` and `hold_resistor_long` take about 110 s
+and the logic and network faults under 10 s. anaverra's rows hold 44 runs of the pa bench (20 of them the
+detector's mismatch samples) and 8 whole-circuit pa runs in the model benches (one at the full step and one at the
+least step a corner; the least step's 4 are new), 16 idle runs, 4 vswr, 2 standby, 4 staircase and 14 bias_check
+runs (10 of them mismatch samples).
+In that run a pa run took 61 to 91 s of wall time, a staircase run 226 to 366 s and each model bench about 105 s
+at tt, with the runs sharing 8 cores.
+
+The crossings in `doc/crossings.md` (`make crossings`, outside CI, three simulations at a time) are from commit
+e2ee666 on the sliced, regrouped extracted core with pa_ctrl in the run, and the staircase at each crossing from
+commit 20295a8. Output power was at least 7.18 dBm and drain efficiency at least 37.8% at every crossing and band
+edge, H2 at most -37.1 dBc, and the switch saw at most 2.75 V into a 3:1 load (ff, -40 C, cap wcs, 0.88 V). Standby
+at ff and 105 C with the low rails was 8.8 uA. The held step was 3 at every hot crossing (7.21 to 8.33 dBm), 0 at
+ff, -40 C, cap wcs (7.84 dBm) and 1 at ss, -40 C and the high rails (8.39 dBm). That last part, run at ss_cold's
+rails, gives 4.64 dBm at step 1, with an estimate of 4.91 dBm, under T - h: the controller's re-read steps up, and
+stops at step 2 (7.00 dBm, estimate 7.17 dBm). Three project rows were missed there and are listed in
+`signoff/pending`: the switch's off-state current at ff and 105 C, 0.167 mA against 0.1, after three recorded
+attempts (design failures, entry 17); the drain at turn-on at ss, -40 C and the high rails, 1.31 V at 2.4835 GHz
+against the 1.25 V regression bound; and drain efficiency at ss, 105 C with best-case capacitors, 37.8% at
+2.400 GHz against the 38% bound (38.1% at 2.44 GHz).
 
 ## 3. Design
 
@@ -243,14 +278,28 @@ to 10 must never turn slice 1 off, 10 to 11 to 01 never slice 3 on). The `pa`, `
 itself in Icarus through ngspice's d_cosim, at 250 MHz, with bridges of 200 ps edges at the 1.2 V rail's levels; the
 flow takes it through the kit's stock OpenROAD flow to a routed block.
 
+The step is held in operation by a controller outside the macro, which reads the detector through TEST: VREP once
+with TEST_SEL low, then VDET at the running step, each converted with K as the production test does. It holds the
+lowest step whose estimate reaches T = 7.5 dBm, starting from the full step and moving down one step at a time while
+the step below reads T or more, and it re-reads the held step and moves up one step while the estimate is under
+T - h, with h = 0.5 dB (`benches/power_control.inc`, the datasheet's section 7.4). T is the lowest value that keeps
+the held step at 7 dBm or more at tt and 5 dBm or more at every corner with the detector's error; h covers that
+error. The `staircase` bench reads TEST as the controller would and prints the held step; no run is added for it.
+
 The Verilog-A model (`model/anaverra_pa.va`) solves the Class-E drain for an arbitrary load in closed form: a
 sinusoidal output current, the switch on for the gate's duty through Ron with the exact RC solution (so a turn-on
 above zero voltage dumps the drain capacitance), and the network's input impedance and transfer at the frequency
 from its element values and each coil's loss with TopMetal2's temperature coefficient. Ron rises with the voltage
 across the channel and is taken at the switch's current; the turn-off overlap costs I_off^2 t_off^2 / (24 C) a
-cycle. Its parameters are fitted at each corner from block runs only (`switch_rc` at three points, `drv_edge`, an AC
-run of `load_net`, the detector alone), by `tools/model_fit.py`; the `model` bench compares it with a whole-circuit
-`pa` run at the same corner.
+cycle. It takes the slices' drive and bias enables: each step's channel has its own Ron and a saturation current
+(the least step's 7 cells run at about 0.5 V of overdrive), and each step's gate levels, duty and 1.2 V rail
+current, so that the model gives the 1.2 V rail's power beside the drain's. The detector is the block's measured
+transfer, VDET - VREP at RFOUT peaks of 0 to 1.5 V in 0.3 V steps (`det_model`) joined by straight lines from its
+floor. Its parameters are fitted at each corner from block runs only (`drv_steps`: the drive's levels, duty and
+edge and each block's 1.2 V rail current at each step; `switch_steps`: each step's channel; an AC run of
+`load_net`; `det_model`: the detector alone), by `tools/model_fit.py`. The `model` bench compares it
+with a whole-circuit `pa` run at the full step and `model_least` with one at the least step, both at the corner's
+rails, and each prints the 1.2 V rail's error and the step that the model holds.
 
 ## 4. Layout
 
@@ -294,7 +343,7 @@ writes the datasheet's tables and plots from a sign-off run and the sweeps. `pyt
 
 The project needs `signoff`, its sign-off tool, with ngspice 45, Icarus Verilog, OpenVAF, Yosys and OpenROAD with
 the OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3.11 and the IHP SG13G2 kit under
-`$PDK_ROOT`; `make datasheet` also needs matplotlib. Only the last line of `signoff run`, SIGNOFF PASS, is signed
+`$PDK_ROOT`; `make datasheet` also needs matplotlib, which `.ci/run` installs with pytest. Only the last line of `signoff run`, SIGNOFF PASS, is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 6. Files

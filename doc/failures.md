@@ -368,12 +368,12 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 
 ## 37. The model's detector read high at low output
 - **Failed:** the model's detector, a square-law relation above a floor, read 0.2 to 0.5 dB over the block's own
-  transfer at the lower steps (model against `det_transfer` at the same RFOUT peaks).
+  transfer at the lower steps (model against the block's own run at the same RFOUT peaks).
 - **Cause:** the detector's diode leaves its square-law region over the range of the steps (3 to 12.5 dBm); one
   relation fitted at the full step does not follow it down.
-- **Fix:** the model carries the block's measured transfer: VDET - VREP at each of the `det_transfer` run's RFOUT
-  peaks, joined by straight lines, the first point being the floor with no output. Each corner's table is read from
-  that corner's run.
+- **Fix:** the model carries the block's measured transfer: VDET - VREP at RFOUT peaks of 0 to 1.5 V in 0.3 V
+  steps (`det_model`), joined by straight lines, the first point being the floor with no output. Each corner's
+  table is read from that corner's run.
 
 ## 38. The model's held step at ss_cold (three attempts)
 - **Failed:** the model bench holds step 2 at ss_cold (model 7.43 dBm, estimate 7.70 dBm), where the transistors
