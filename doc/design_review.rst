@@ -263,7 +263,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        TEST, converts each reading with K and holds the lowest step whose estimate reaches T = 7.5 dBm, re-reading
        it (R42). The staircase reads TEST as the controller does and prints the held step at each corner's own
        temperature and rails: tt step 2 (8.23 dBm), ss_hot and ss_cold the full step (7.19 and 9.26 dBm), ff_cold
-       step 1 (9.35 dBm) (extracted core, ``staircase``, ``signoff sim`` at commit fa946ef); the ff part hot with the
+       step 1 (9.35 dBm) (extracted core, ``staircase``, CI run of commit 8ac94ee); the ff part hot with the
        low rails (x_ff_hot) holds the full step at 8.33 dBm (``make crossings``).
      - ``held_pout`` (at least 5 dBm), ``held_pout_typ`` (7 dBm at tt), ``held_det_err`` and ``held_de`` at every
        corner (``staircase``); the crossings' staircase.
@@ -291,7 +291,7 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - No ceiling is set: the held step is the lowest whose estimate reaches T. At ff_cold the steps are 1.47 to
        1.84 dB apart (7.52 / 9.35 / 11.05 / 12.52 dBm) and step 1 is held at a margin of 1.63 dB; step 0's estimate
        is 0.17 dB under T, within the detector's error there, and were it held it gives 7.52 dBm, over both held
-       rows (extracted core, ``staircase``, ``signoff sim`` at commit fa946ef). The staircase prints the margins
+       rows (extracted core, ``staircase``, CI run of commit 8ac94ee). The staircase prints the margins
        of the held step and of the step under it.
      - ``staircase`` at ff_cold (``step_spacing``, ``held_pout``; held_margin_db and under_margin_db printed).
    * - R36
@@ -336,10 +336,11 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - serious
      - The model bench is two benches: ``model`` (the fit and a full-step pa run) and ``model_least`` (the fit and
        a least-step pa run). ``trap_cap_size`` is aimed at ``model_agree_typ``, the full step at tt alone, so that
-       it reruns the fit and one pa run: 0.574 dB against 0.165 dB without it (schematic-level model against the
-       extracted core, model bench at tt, model of commit b1d86bd). The Class-F variant stands in
-       ``signoff/pending`` until it is counted in runs. CI's wall time and the faults phase's are in the README.
-     - CI's wall time and the faults phase's time (README, section 4); ``trap_cap_size`` caught by
+       it reruns the fit and one pa run: 0.574 dB against 0.165 dB without it (model against the extracted core,
+       ``model`` at tt). The least step adds 4 whole-circuit pa runs to the rows. The CI run of commit 8ac94ee took
+       23.0 minutes, with a faults phase of 122 s whose longest fault is ``trap_cap_size`` (about 121 s). The
+       Class-F variant stands in ``signoff/pending`` until it is counted in runs.
+     - CI's wall time and the faults phase's time (README, section 2.2); ``trap_cap_size`` caught by
        ``model_agree_typ``.
    * - R42
      - A held step under a rail move: an ss part at -40 C with the high rails holds a low step; the rails then

@@ -282,9 +282,10 @@ The step is held in operation by a controller outside the macro, which reads the
 with TEST_SEL low, then VDET at the running step, each converted with K as the production test does. It holds the
 lowest step whose estimate reaches T = 7.5 dBm, starting from the full step and moving down one step at a time while
 the step below reads T or more, and it re-reads the held step and moves up one step while the estimate is under
-T - h, with h = 0.5 dB (`benches/power_control.inc`, the datasheet's section 7.4). T is the lowest value that keeps
-the held step at 7 dBm or more at tt and 5 dBm or more at every corner with the detector's error; h covers that
-error. The `staircase` bench reads TEST as the controller would and prints the held step; no run is added for it.
+T - h, with h = 0.5 dB (`benches/power_control.inc`, the datasheet's section 7.4). T is 7 dBm plus the 0.5 dB
+that the detector's estimate may be off at a step of 5 dBm or more, so that a step under 7 dBm never reads T and tt
+holds 7 dBm or more; with h = 0.5 dB every step whose output is under 5 dBm reads under T - h at every corner (at
+most 4.91 dBm, ss_cold's step 1). The `staircase` bench reads TEST as the controller would and prints the held step; no run is added for it.
 
 The Verilog-A model (`model/anaverra_pa.va`) solves the Class-E drain for an arbitrary load in closed form: a
 sinusoidal output current, the switch on for the gate's duty through Ron with the exact RC solution (so a turn-on
