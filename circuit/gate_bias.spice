@@ -19,11 +19,8 @@ XC21 GATE2 DRV2 cap_cmim w=47.2u l=47.2u
 * slice 3, 16 cells: 8.9 pF
 XC31 GATE3 DRV3 cap_cmim w=54.6u l=54.6u
 XC32 GATE3 DRV3 cap_cmim w=54.6u l=54.6u
-* bottom plates to substrate, estimate (3% of Cc)
-Cbottom0 DRV0 VSS 118f
-Cbottom1 DRV1 VSS 51f
-Cbottom2 DRV2 VSS 101f
-Cbottom3 DRV3 VSS 270f
+* (the bottom plates' capacitance to the substrate, and every wire's, comes from the
+* drawn block's extraction, layout/gate_bias.py)
 
 * gate bias from a diode-connected replica of the switch: Vb = Vth + 0.25 V,
 * about 0.8 V, so the gate's low level tracks the switch's own threshold

@@ -199,3 +199,23 @@ def test_finger_on_an_unknown_net_fails(tmp_path):
     # a gate that the extraction could not name after the schematic (an open gate drop)
     stray = re.sub(r"(?m)^X4 D G1 ", "X4 D a_12_34# ", SLICED_FLAT.read_text())
     assert_refused(tmp_path, stray, "X4 has its gate on net 'a_12_34#'", "does not have", schematic=SLICED)
+
+
+# fingers off the grid: the kit's PCell cuts w/ng down to 5 nm
+
+
+def test_fingers_cut_to_the_grid_regroup():
+    found = instances(regroup.regroup(CASES / "regroup_grid_flat.spice", CASES / "regroup_grid_schematic.spice"))
+    nets, params = found["XP"]
+    assert nets == ["D", "G", "S", "S"]
+    assert params["ng"] == 3 and params["w"] == pytest.approx(16e-6)
+    # X1 is drawn reversed: its drain area (0.91p) counts to the source, its source area to the drain
+    assert params["ad"] == pytest.approx(2.72e-12, rel=1e-6)
+    assert params["as"] == pytest.approx(2.81e-12, rel=1e-6)
+
+
+def test_fingers_over_the_grid_fail(tmp_path):
+    # a finger wider than w/ng (5.34 um) is no cut of the schematic's
+    wide = re.sub(r"(?m)^(X2 .*)w=5.33u", r"\1w=5.34u", (CASES / "regroup_grid_flat.spice").read_text())
+    assert_refused(tmp_path, wide, "XP takes 3 fingers", "the extracted netlist has 2",
+                   schematic=CASES / "regroup_grid_schematic.spice")

@@ -17,6 +17,7 @@ resistors, MIMs, shorted dummies) is kept as it is.
 
 Usage: regroup.py EXTRACTED SCHEMATIC OUT
 """
+import math
 import os
 import re
 import sys
@@ -26,6 +27,7 @@ from pathlib import Path
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 AREAS = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+GRID = 5e-9                      # the kit's PCells' grid
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)$")
 
 
@@ -103,6 +105,12 @@ def mos(number, line, path):
     return device
 
 
+def drawn_finger(instance):
+    """A schematic instance's finger width as the kit's PCell draws it: w/ng cut down to the
+    5 nm grid (16u of 3 fingers is drawn as three 5.33 um fingers)."""
+    return math.floor(instance["w"] / instance["ng"] / GRID + 1e-6) * GRID
+
+
 def key(device, finger_width):
     """What a finger must share with its instance: model, l, finger width, gate, bulk, d/s nets."""
     return (device["model"], round(device["l"] * 1e9, 1), round(finger_width * 1e9, 1),
@@ -162,7 +170,7 @@ def regroup(extracted_path, schematic_path):
     # every group of fingers must hold exactly what the schematic instances of its nets take
     wanted = {}
     for instance in instances:
-        wanted.setdefault(key(instance, instance["w"] / instance["ng"]), []).append(instance)
+        wanted.setdefault(key(instance, drawn_finger(instance)), []).append(instance)
     wrong = []
     for group in sorted(set(wanted) | set(fingers), key=describe):
         need = sum(instance["ng"] for instance in wanted.get(group, []))
@@ -182,7 +190,7 @@ def regroup(extracted_path, schematic_path):
 
     regrouped = []
     for instance in instances:
-        pool = fingers[key(instance, instance["w"] / instance["ng"])]
+        pool = fingers[key(instance, drawn_finger(instance))]
         taken, pool[:] = pool[:instance["ng"]], pool[instance["ng"]:]
         sums = dict.fromkeys(AREAS, 0.0)
         for finger in taken:
