@@ -5,7 +5,7 @@
 * The last two driver stages driven by an ideal 2.44 GHz source with 50 ps
 * ramps (slower than drv_front's own edges at ss_hot), every slice enabled (the
 * full step), each slice's output loaded as in the macro: its coupling capacitor
-* Cc (gate_bias's sizes), Cc's bottom plate (gate_bias's estimate), its series
+* Cc (gate_bias's sizes), Cc's bottom plate (gate_bias's extraction), its series
 * bias resistor (gate_bias's rppd) to the replica's bias (0.77 V), and the drawn
 * switch's gate of that slice. Only drv_last and the switch are cells here, so the
 * bench runs wholly on drawn blocks.
@@ -33,25 +33,27 @@ Rdr   dsupply drain 0.5
 Vin   in 0 pulse(0 {vdd} 0 50p 50p {per/2-50p} {per})
 Ven   en 0 {vdd}
 
-* the block and its loads, slice by slice (7, 3, 6 and 16 switch cells)
+* the block and its loads, slice by slice (7, 3, 6 and 16 switch cells); each bottom
+* plate is DRVk to VSS in gate_bias's extraction (make extract on layout/gate_bias.py at
+* commit e239d19; tests/cases/gate_bias_bottom_plates.csv)
 Xlast in en en en en drv0 drv1 drv2 drv3 vdd12 0 drv_last
 Vb    vb 0 0.77
-* slice 0: Cc 3.9 pF, bottom plate 118 fF, 1.78 um x 1.5 um rppd
+* slice 0: Cc 3.9 pF, bottom plate 29.4 fF, 1.78 um x 1.5 um rppd
 XCc0  gate0 drv0 cap_cmim w=51u l=51u
-Cbot0 drv0 0 118f
+Cbot0 drv0 0 29.4f
 XRb0  vb gate0 0 rppd w=1.78u l=1.5u
-* slice 1: Cc 1.7 pF, 51 fF, 0.71 um
+* slice 1: Cc 1.7 pF, 12.0 fF, 0.71 um
 XCc1  gate1 drv1 cap_cmim w=33.4u l=33.4u
-Cbot1 drv1 0 51f
+Cbot1 drv1 0 12.0f
 XRb1  vb gate1 0 rppd w=0.71u l=1.5u
-* slice 2: Cc 3.3 pF, 101 fF, 1.42 um
+* slice 2: Cc 3.3 pF, 21.4 fF, 1.42 um
 XCc2  gate2 drv2 cap_cmim w=47.2u l=47.2u
-Cbot2 drv2 0 101f
+Cbot2 drv2 0 21.4f
 XRb2  vb gate2 0 rppd w=1.42u l=1.5u
-* slice 3: Cc 8.9 pF (two plates), 270 fF, 4.09 um
+* slice 3: Cc 8.9 pF (two plates), 54.2 fF, 4.09 um
 XCc3a gate3 drv3 cap_cmim w=54.6u l=54.6u
 XCc3b gate3 drv3 cap_cmim w=54.6u l=54.6u
-Cbot3 drv3 0 270f
+Cbot3 drv3 0 54.2f
 XRb3  vb gate3 0 rppd w=4.09u l=1.5u
 Xsw   drain gate0 gate1 gate2 gate3 0 switch
 

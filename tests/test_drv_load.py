@@ -9,6 +9,7 @@ from conftest import ROOT
 from test_pa_bench import simulate, with_params
 
 STUB = ROOT / "tests" / "cases" / "drv_load_stub.spice"
+BOTTOMS = ROOT / "tests" / "cases" / "gate_bias_bottom_plates.csv"
 
 
 def run_load(tmp_path, stub=None, **params):
@@ -78,20 +79,46 @@ def test_load_garbled_block_fails(tmp_path):
     assert not figures
 
 
-def slice_loads(text, cap, bottom, resistor):
-    """Per slice: the Cc plates' total area (um2), the bottom plate and the bias resistor's w and l."""
+def slice_loads(text, cap, resistor):
+    """Per slice: the Cc plates' total area (um2) and the bias resistor's w and l."""
     loads = {}
     for k in range(4):
         plates = re.findall(rf"(?m)^{cap}\S* +(?i:gate){k} +(?i:drv){k} +cap_cmim +w=(\S+)u +l=(\S+)u *$", text)
-        bottoms = re.findall(rf"(?m)^{bottom}{k} +(?i:drv){k} +(?:VSS|0) +(\S+) *$", text)
         resistors = re.findall(rf"(?m)^{resistor}{k} +\S+ +(?i:gate){k} +(?:VSS|0) +rppd +w=(\S+) +l=(\S+) *$", text)
-        assert plates and len(bottoms) == 1 and len(resistors) == 1, k
-        loads[k] = (round(sum(float(w) * float(l) for w, l in plates), 3), bottoms[0], resistors[0])
+        assert plates and len(resistors) == 1, k
+        loads[k] = (round(sum(float(w) * float(l) for w, l in plates), 3), resistors[0])
     return loads
 
 
+def bottom_plates():
+    """The committed table of gate_bias's extracted bottom plates, fF by slice."""
+    rows = [line.split(",") for line in BOTTOMS.read_text().splitlines() if line and not line.startswith("#")]
+    assert rows[0] == ["slice", "bottom_ff"]
+    return {int(k): float(ff) for k, ff in rows[1:]}
+
+
 def test_loads_follow_gate_bias():
-    # each slice's Cc, bottom plate and bias resistor as gate_bias draws them
-    bias = slice_loads((ROOT / "circuit" / "gate_bias.spice").read_text(), "XC", "Cbottom", "XR2_")
-    bench = slice_loads((ROOT / "benches" / "drv_load.sp").read_text(), "XCc", "Cbot", "XRb")
-    assert bench == bias
+    # each slice's Cc and bias resistor as gate_bias draws them
+    bias = slice_loads((ROOT / "circuit" / "gate_bias.spice").read_text(), "XC", "XR2_")
+    bench_text = (ROOT / "benches" / "drv_load.sp").read_text()
+    assert slice_loads(bench_text, "XCc", "XRb") == bias
+    # each bottom plate as gate_bias's extraction gives it; the schematic holds none
+    assert not re.search(r"(?m)^C\S* +(?i:drv)\d", (ROOT / "circuit" / "gate_bias.spice").read_text())
+    bench = {int(k): float(ff) for k, ff in re.findall(r"(?m)^Cbot(\d) +drv\d +0 +(\S+)f *$", bench_text)}
+    assert bench == bottom_plates()
+
+
+def test_bottom_plates_follow_the_extraction():
+    # where the block is built (make extract), the table is its extraction's DRVk to VSS
+    regrouped = ROOT / "build" / "regrouped" / "gate_bias.spice"
+    if not regrouped.is_file():
+        pytest.skip("gate_bias is not extracted here (make extract)")
+    scale = {"f": 1e-15, "p": 1e-12, "": 1.0}
+    found = dict.fromkeys(range(4), 0.0)
+    for a, b, value in re.findall(r"(?m)^C\S* +(\S+) +(\S+) +(\S+)", regrouped.read_text()):
+        for k in range(4):
+            if {a, b} == {f"DRV{k}", "VSS"}:
+                number = re.match(r"([-+.\deE]+)([fp]?)$", value)
+                found[k] += float(number[1]) * scale[number[2]] * 1e15
+    for k, ff in bottom_plates().items():
+        assert found[k] == pytest.approx(ff, rel=0.05), k
