@@ -11,7 +11,8 @@
 * Figures (one print, so that a figure that fails to measure leaves every figure
 * unprinted):
 *   pulldownK_ns: from slice K's last drive edge (its DRV through mid-rail) to its
-*     gate's last fall through 0.2 V, 0 if the gate stays under 0.2 V from that edge
+*     gate's last fall through 0.2 V, 0 if the gate stays under 0.2 V from that edge;
+*     a gate still over 0.2 V at the run's end gives the whole 12 ns from the edge
 *   pulldown_ns: the worst of the four (the row)
 *   vbK_v: slice K's gate mean over the five cycles before the stop
 *   vgate_idle_v: the highest gate at the end of the run
@@ -78,10 +79,16 @@ while k < 4
   meas tran tlast{$&k} when v(drv{$&k})=$&vh cross=last
   meas tran tlow{$&k} when v(gate{$&k})=0.2 fall=last
   meas tran vidle{$&k} find v(gate{$&k}) at=$&tat
-  * (if takes no substituted names)
+  * (if takes no substituted names): the last fall through 0.2 V before the edge means
+  * the gate stayed under 0.2 V from it (0), unless the gate ends over 0.2 V: then it was
+  * never pulled down, and the figure is the whole span from the edge to the run's end
   let tpd = (tlow{$&k} - tlast{$&k})*1e9
   if tpd < 0
     let tpd = 0
+  end
+  let vk = vidle{$&k}
+  if vk >= 0.2
+    let tpd = (tend - tlast{$&k})*1e9
   end
   let pulldown{$&k}_ns = tpd
   let k = k + 1

@@ -6,6 +6,9 @@
 * own bias branch, so that every slice's gate has today's levels and time constants.
 * The drive detector is shared; it runs from slice 0's drive, which is on whenever the
 * PA is.
+* Drawn in layout/gate_bias.py: each device below is one kit PCell, the replicas XM11_k
+* as sized here with the switch cells' length and vertical fingers, each rppd one straight
+* bar; the macro simulates the block's extraction (make extract).
 .subckt gate_bias DRV0 DRV1 DRV2 DRV3 GATE0 GATE1 GATE2 GATE3 BIAS_EN0 BIAS_EN1 BIAS_EN2 BIAS_EN3 VDD12 VSS
 
 * coupling capacitors, about 8x each slice's gate; 372 um2 of MIM a switch cell

@@ -461,7 +461,8 @@ def build(path):
     cy = yr + 4.0
     xcs = {"bucket": xe - 16.0, "hold": xe - 8.0}
     side0 = SLICES[0]["xc6"]
-    b.rect("Metal5", xcs["bucket"] - 0.6, yr - 0.3, xc6_x + side0 + 0.6, cy + PUMP_CAP + 0.6)
+    b.rect("Metal5", min(min(xcs.values()), xc6_x) - 0.6, yr - 0.3,
+           max(xe + 1.7, max(xcs.values()) + PUMP_CAP + 0.6, xc6_x + side0 + 0.6), cy + PUMP_CAP + 0.6)
     b.rect("Metal5", xc6_x - 0.6, GS[1] + 2.5, xc6_x + side0 + 0.6, yr)
     for net, xc in xcs.items():
         cmim(b, xc, cy, PUMP_CAP)
