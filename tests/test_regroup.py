@@ -199,3 +199,24 @@ def test_finger_on_an_unknown_net_fails(tmp_path):
     # a gate that the extraction could not name after the schematic (an open gate drop)
     stray = re.sub(r"(?m)^X4 D G1 ", "X4 D a_12_34# ", SLICED_FLAT.read_text())
     assert_refused(tmp_path, stray, "X4 has its gate on net 'a_12_34#'", "does not have", schematic=SLICED)
+
+
+# a block with no MOS (the load network's capacitors): its extraction passes through
+
+CAPS_FLAT = CASES / "regroup_caps_flat.spice"
+CAPS = CASES / "regroup_caps_schematic.spice"
+
+
+def test_block_without_mos_passes_through():
+    text = regroup.regroup(CAPS_FLAT, CAPS)
+    body = [line for line in text.splitlines() if line and not line.startswith("*")]
+    assert body[0] == ".subckt caps A B VSS" and body[-1] == ".ends caps"
+    assert body[1:-1] == ["X0 A mid cap_cmim l=20u w=20u", "X1 mid B cap_cmim l=20u w=20u",
+                          "X2 B VSS cap_cmim l=10u w=10u", "Cw0 A VSS 3.1e-15", "Cw1 mid VSS 4.2e-15",
+                          "Cw2 B VSS 1.05e-15"]
+
+
+def test_finger_in_a_block_without_mos_fails(tmp_path):
+    extra = CAPS_FLAT.read_text().replace(
+        "Cw0 A", "X3 A B VSS VSS sg13_lv_nmos ad=1p pd=9u as=1p ps=9u w=1u l=0.13u\nCw0 A")
+    assert_refused(tmp_path, extra, "1 extracted fingers fit no schematic instance", schematic=CAPS)

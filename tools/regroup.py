@@ -13,7 +13,8 @@ group of fingers whose count differs from the ng of the schematic instances they
 the regrouping with the nets and counts named: no finger is moved to another net. A finger
 drawn the other way round (its drain on the schematic's source net) gives its drain area and
 perimeter to the instance's source. Every other line of the extracted netlist (capacitors,
-resistors, MIMs, shorted dummies) is kept as it is.
+resistors, MIMs, shorted dummies) is kept as it is; a block with no MOS (the load network's
+capacitors) is passed through so, and any finger in its extraction stops the regrouping.
 
 Usage: regroup.py EXTRACTED SCHEMATIC OUT
 """
@@ -132,8 +133,6 @@ def regroup(extracted_path, schematic_path):
 
     instances = [device for number, line in schematic_body
                  if (device := mos(number, line, schematic_path)) is not None]
-    if not instances:
-        raise RegroupError(f"{schematic_path}: no MOS instance to regroup into")
     known = set(schematic_ports) | {"0"}
     for number, line in schematic_body:
         if not line.startswith("."):
