@@ -31,7 +31,7 @@ Vvdrain vdrain 0 dc 0 ac 1
 * the MIMs of each pin alone, the block's sizes
 XrC2a   r_c2   0 cap_cmim w=71u l=71u
 XrC2b   r_c2   0 cap_cmim w=71u l=71u
-XrCp    r_cp   0 cap_cmim w=36u l=36u
+XrCp    r_cp   0 cap_cmim w=37.8u l=37.8u
 XrC1    r_c1   0 cap_cmim w=18u l=18u
 XrCm    r_cm   0 cap_cmim w=21.5u l=21.5u
 XrCdec1 r_cdec 0 cap_cmim w=60u l=60u

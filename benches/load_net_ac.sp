@@ -8,7 +8,6 @@
 * the feed coil's DC resistance (DRAIN held at 0 V by the source's DC value).
 .param vdd=1.2 vdrain=0.8
 .include ../circuit/load_net.spice
-.include ../circuit/load_caps.spice
 .include ../circuit/detector.spice
 
 Xnet drain rfout vdrain 0 load_net

@@ -20,10 +20,13 @@ XC1 DRAIN VSS cap_cmim w=18u l=18u
 XC2a SERIES MATCH cap_cmim w=71u l=71u
 XC2b SERIES MATCH cap_cmim w=71u l=71u
 
-* Cp 1.94 pF, the pi's input capacitor at MATCH (low-pass pi from 50 ohm down
-* to about 18 ohm less the coils' loss); with Lm it takes H3 and H5 under
-* -38 dBc; its bottom plate is on VSS
-XCp MATCH VSS cap_cmim w=36u l=36u
+* Cp, the pi's input capacitor at MATCH (low-pass pi from 50 ohm down to about
+* 18 ohm less the coils' loss); with Lm it takes H3 and H5 under -38 dBc. The
+* network was tuned with 2.25 pF on MATCH (Cp 1.95 pF, 36 um, and 302 fF
+* estimated for C2's bottom plates); the drawn block has 105 fF there, so Cp
+* is 37.8 um, 2.15 pF (without it the trap's rejection at ff_cold falls from
+* 23.1 to 21.0 dB); its bottom plate is on VSS
+XCp MATCH VSS cap_cmim w=37.8u l=37.8u
 
 * Cm 0.69 pF, the shunt arm's capacitor: series resonant near 4.9 GHz with Lt
 * and 50 pH of return path, the middle of the second-harmonic band; at

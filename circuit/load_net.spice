@@ -1,32 +1,16 @@
 * ---------------------------------------------------------------------------
 * load_net.spice  Class-E load network, pi match, H2 trap, decoupling
 * ---------------------------------------------------------------------------
-* The coils (generated models, circuit/coils) and the trap's return path; every
-* capacitor is in load_caps (circuit/load_caps.spice, drawn by layout/load_caps.py),
-* whose pins are the coils' terminals and the rails.
+* The coils (load_coils, generated models) and every capacitor (load_caps,
+* drawn by layout/load_caps.py), joined at the coils' terminals. Not a cell of
+* its own: signoff reaches load_caps through this file and simulates it from
+* its extraction, which it does not do for a cell inside another cell.
+.include load_coils.spice
+.include load_caps.spice
+
 .subckt load_net DRAIN OUT VDRAIN VSS
-
-* feed coil, 3.9 nH (4.5 nH effective): part of the drain's resonance (q 0.7
-* with the 2 pF on the extracted drain); 30 um track keeps the DC drop near 40 mV
-XL1 VDRAIN DRAIN VSS coil_feed
-
-* series branch: L2 1.85 nH with C2 15.1 pF (load_caps) leave about +16 ohm of
-* excess reactance at 2.44 GHz, chosen in simulation for efficiency against the
-* extracted drain capacitance (doc/failures.md, the network retune)
-XL2 DRAIN SERIES VSS coil_series
-
-* low-pass pi from 50 ohm down to about 18 ohm less the coils' loss:
-* Cp at MATCH, Lm, and the shunt arm at OUT. Cp and Lm take H3 and H5 to
-* under -38 dBc (the arm alone is inductive above 2f and passed them)
-XLm MATCH OUT VSS coil_match
-
-* shunt arm, series resonant near 4.9 GHz (Cm with Lt and 50 pH of return
-* path), the middle of the second-harmonic band; at 2.44 GHz it is the pi's
-* output capacitance
-XLt TRAP TRAP_RETURN VSS coil_trap
-* return path from Lt to the ground plane, estimate: 50 um of wide TopMetal2 and its via stack
-Lret TRAP_RETURN VSS 50p
-
-* C1, C2, Cp, Cm and the drain rail's decoupling, drawn with their bottom plates
-Xcaps DRAIN SERIES MATCH OUT TRAP VDRAIN VSS load_caps
+* L1 VDRAIN-DRAIN, L2 DRAIN-SERIES, Lm MATCH-OUT, Lt TRAP to VSS through its return
+Xcoils DRAIN SERIES MATCH OUT TRAP VDRAIN VSS load_coils
+* C1 DRAIN, C2 SERIES-MATCH, Cp MATCH, Cm OUT-TRAP, the decoupling on VDRAIN
+Xcaps  DRAIN SERIES MATCH OUT TRAP VDRAIN VSS load_caps
 .ends load_net

@@ -6,7 +6,6 @@
 .include gate_bias.spice
 .include switch.spice
 .include load_net.spice
-.include load_caps.spice
 .include detector.spice
 .include test_mux.spice
 

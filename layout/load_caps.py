@@ -174,7 +174,7 @@ rect("Metal5", XS[0], C2_Y[1] + C2, XS[1], H)                           # MATCH 
 # =============================================================================
 # East: Cp (MATCH over VSS) and Cm (OUT over TRAP)
 # =============================================================================
-CP = 36.0
+CP = 37.8                                       # with C2's drawn bottom plates, the tuned 2.25 pF on MATCH
 XC = MATCH_E + 2.0 + ENC                        # 207.6
 cmim(XC, Y0, CP, CP)                            # XCp
 rect("Metal5", XC - ENC, 0.0, W, Y0 + CP + ENC)                         # VSS, to the east edge

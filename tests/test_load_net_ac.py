@@ -16,7 +16,7 @@ C_OUT = 40e-15 + 150e-15
 
 def deck_with(stub_net):
     deck = (ROOT / "benches" / "load_net_ac.sp").read_text()
-    for name in ("load_net", "load_caps", "detector"):
+    for name in ("load_net", "detector"):
         assert f".include ../circuit/{name}.spice" in deck
         deck = deck.replace(f".include ../circuit/{name}.spice", "")
     deck = deck.replace("Xnet drain", ".include stub.spice\nXnet drain", 1)

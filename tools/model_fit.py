@@ -70,8 +70,9 @@ def need(found, names, where):
 # -- decks ------------------------------------------------------------------------
 
 def cell_files():
-    """Circuit files whose subcircuits come from the corner's cells netlist."""
-    names = {path.name for path in CIRCUIT.glob("*.spice")} - {"pa_core.spice"}
+    """Circuit files whose subcircuits come from the corner's cells netlist: all but pa_core and
+    load_net, which join cells (load_net the coils and the drawn capacitors) and are read in."""
+    names = {path.name for path in CIRCUIT.glob("*.spice")} - {"pa_core.spice", "load_net.spice"}
     return names | {path.name for path in (CIRCUIT / "coils").glob("*.spice")}
 
 
