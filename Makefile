@@ -31,7 +31,7 @@ coils-check:
 	@echo "coils-check: $$(ls build/coils/*.spice | wc -l) coil models equal the generated ones"
 
 # drawn blocks: each klayout.db script writes its GDS to build/gds (no GDS is committed)
-LAYOUTS := switch drv_last detector
+LAYOUTS := switch drv_last detector drv_front test_mux
 PYTHON_EXE ?= python3
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
