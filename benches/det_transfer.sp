@@ -33,6 +33,8 @@ Vkcal kcal_node 0 {kcal}
 * tester input
 Rtester test 0 1meg
 Ctester test 0 1p
+* the run from the mux's TEST port to the pad, as pa_core estimates it (Cwire_test)
+Cwire_test test 0 50f
 
 .save v(test) v(vrep) i(vsupply) v(supply) v(kcal_node)
 .control

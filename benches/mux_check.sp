@@ -24,6 +24,8 @@ Xmux vdet vrep test tm_on tm_sel vdd12 0 test_mux
 Vtester tester_return 0 0.45
 Rtester test tester_return 1meg
 Ctester test 0 1p
+* the run from the mux's TEST port to the pad, as pa_core estimates it (Cwire_test)
+Cwire_test test 0 50f
 
 .save v(test)
 .control

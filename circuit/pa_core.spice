@@ -57,4 +57,6 @@ Cwire_gate3 GATE3 VSS 20f
 Cwire_drain DRAIN VSS 30f
 * RFOUT: run from the network to the pad (the pad itself is in the bench)
 Cwire_out   RFOUT VSS 40f
+* TEST: run from the test mux's TEST port to the pad (the tester itself is in the bench)
+Cwire_test  TEST VSS 50f
 .ends pa_core

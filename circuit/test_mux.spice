@@ -29,7 +29,4 @@ XM15 TEST detector_on VDET VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XM16 TEST detector_on_b VDET VDD12 sg13_lv_pmos w=80u l=0.13u ng=16
 XM17 TEST replica_on VREP VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XM18 TEST replica_on_b VREP VDD12 sg13_lv_pmos w=80u l=0.13u ng=16
-
-* wiring to the pad (estimate)
-C1 TEST VSS 50f
 .ends test_mux
