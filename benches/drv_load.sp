@@ -3,7 +3,9 @@
 * drv_load.sp  drv_last block bench
 * ---------------------------------------------------------------------------
 * The last two driver stages driven by an ideal 2.44 GHz source with 50 ps
-* ramps (slower than drv_front's own edges at ss_hot), every slice enabled (the
+* ramps (faster than drv_front's own: its 20-80% edges into drv_last are 45 to
+* 71 ps, front_load; drv_last's edges hardly depend on its input's, 51.7, 51.3 and
+* 50.5 ps at ss_hot for 50, 100 and 150 ps ramps), every slice enabled (the
 * full step), each slice's output loaded as in the macro: its coupling capacitor
 * Cc (gate_bias's sizes), Cc's bottom plate (gate_bias's estimate), its series
 * bias resistor (gate_bias's rppd) to the replica's bias (0.77 V), and the drawn
