@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 # Usage: $PYTHON_EXE layout/test_mux.py build/gds/test_mux.gds
 #
-# Floorplan (x to the right, y up; about 39 x 21 um):
+# Floorplan (x to the right, y up; about 37 x 21 um):
 #
 #         +------------------------------------------------------------------+
 #         |  VDD12 rail (Metal1..Metal4), ntap                               |
@@ -204,15 +204,6 @@ def device(b, kind, ng, fw, x0, y0):
         xc = x0 + POLY_X0 + k * SD_PITCH + GATE_L / 2
         b.rect("Cont", xc - 0.08, cy - 0.08, xc + 0.08, cy + 0.08)
     return xs[0::2], xs[1::2], (g0 - 0.10, g1 + 0.10)
-
-
-def to_rail(b, strips, y_lo, y_hi, rail_y):
-    """Strips on Metal1 straight into the rail edge at rail_y (below y_lo or above y_hi)."""
-    for xc in strips:
-        if rail_y > y_hi:
-            b.rect("Metal1", xc - STRIP_W / 2, y_hi - 0.1, xc + STRIP_W / 2, rail_y + 0.1)
-        else:
-            b.rect("Metal1", xc - STRIP_W / 2, rail_y - 0.1, xc + STRIP_W / 2, y_lo + 0.1)
 
 
 def strapped(b, strips, y1, y2, layers=("Via1", "Via2")):
