@@ -5,15 +5,17 @@
 """Regroup Magic's one-instance-a-finger netlist into the schematic's multi-finger instances.
 
 Each schematic MOS instance takes as many extracted fingers as its ng, from the fingers with
-the same model, length, finger width, gate, bulk and drain/source nets: a switch slice's cells
-take only the fingers on their own gate net (G0..G3), a driver slice's devices only those on
+the same model, length, finger width (w/ng cut down to the kit's 5 nm grid, as its PCell draws
+it), gate, bulk and drain/source nets: a switch slice's cells take only the fingers on their
+own gate net (G0..G3), a driver slice's devices only those on
 their slice's nets (ENk, midk, nstk, OUTk). The extracted netlist carries the schematic's net
 names (signoff extract matches it first). A finger on a net the schematic does not have, or a
 group of fingers whose count differs from the ng of the schematic instances they fit, stops
 the regrouping with the nets and counts named: no finger is moved to another net. A finger
 drawn the other way round (its drain on the schematic's source net) gives its drain area and
 perimeter to the instance's source. Every other line of the extracted netlist (capacitors,
-resistors, MIMs, shorted dummies) is kept as it is.
+resistors, MIMs, shorted dummies) is kept as it is; a block with no MOS (the load network's
+capacitors) is passed through so, and any finger in its extraction stops the regrouping.
 
 Usage: regroup.py EXTRACTED SCHEMATIC OUT
 """
@@ -140,8 +142,6 @@ def regroup(extracted_path, schematic_path):
 
     instances = [device for number, line in schematic_body
                  if (device := mos(number, line, schematic_path)) is not None]
-    if not instances:
-        raise RegroupError(f"{schematic_path}: no MOS instance to regroup into")
     known = set(schematic_ports) | {"0"}
     for number, line in schematic_body:
         if not line.startswith("."):
