@@ -35,9 +35,12 @@ LAYOUTS := switch drv_last detector drv_front test_mux load_caps gate_bias
 PYTHON_EXE ?= python3
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
+# each script in a temporary folder of its own: the kit's PCell library writes and then
+# removes its preprocessed modules under the temporary folder by fixed names, so two layouts
+# built at once (the faults' builds run side by side) removed each other's files
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/$*.py $@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$tmp; exit $$status
 
 # extracted netlists: Magic's one instance a finger (signoff extract), regrouped into
 # the drawn PCell instances, since the hv model gives every instance its own gate resistance

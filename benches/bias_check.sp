@@ -15,7 +15,8 @@
 *   settleK_ns: from the full step's enable edge to slice K's gate mean (one cycle) staying
 *     within 1% of its full-step mean; settle_ns: the worst of the four
 *   pulldownK_ns: from slice K's last drive edge (DRV_K falling through mid-rail) to its gate's
-*     last fall through 0.2 V; pulldown_ns: the worst of the four. A slice out at the full
+*     last fall through 0.2 V (0 if it stays under 0.2 V from the edge; the run's whole span from
+*     the edge if it ends over 0.2 V, never pulled down); pulldown_ns: the worst of the four. A slice out at the full
 *     step: 0 if its gate stays under 0.2 V after slice 0's last drive edge, else the time
 *     from that edge to its gate's last fall through 0.2 V; its settleK_ns is 0
 *   vgate_idle_v: the highest gate at the end of the run
@@ -128,7 +129,18 @@ while k < 4
       meas tran tlast{$&k} when v(drv{$&k})=$&vh fall=last
     end
     meas tran tlow{$&k} when v(gate{$&k})=0.2 fall=last
-    let pulldown{$&k}_ns = (tlow{$&k} - tlast{$&k})*1e9
+    * the last fall through 0.2 V before the edge means the gate stayed under 0.2 V from it
+    * (0), unless the gate ends over 0.2 V: then it was never pulled down, and the figure is
+    * the whole span from the edge to the run's end
+    let tpd = (tlow{$&k} - tlast{$&k})*1e9
+    if tpd < 0
+      let tpd = 0
+    end
+    let vk = vidle{$&k}
+    if vk >= 0.2
+      let tpd = (tend - tlast{$&k})*1e9
+    end
+    let pulldown{$&k}_ns = tpd
   else
     * a slice out at the full step: 0 if its gate stays under 0.2 V after slice 0's last
     * drive edge, else the time until its last fall through 0.2 V

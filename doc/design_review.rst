@@ -4,7 +4,7 @@ anaverra design review
 
 The plan of anaverra was reviewed before design work by reviewers who had no part in it, working concrete
 cases by hand at the worst corners. A second reading of the plan added two cases (R10 and R11); the review of
-the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31, the review of the power steps and their trim R32 to R38, and the review of the power control, the macro and the Class-F variant R39 to R46. The table keeps each failing case, its severity, the fix and the run
+the first whole circuit added R12 to R18, and the review of the plan's later steps R24 to R31, the review of the power steps and their trim R32 to R38, and the review of the power control, the macro and the Class-F variant R39 to R46, and the drawing of the core's other blocks R47 to R50. The table keeps each failing case, its severity, the fix and the run
 that covers it. R1 to R11 give the figures of the first whole circuit (schematic: transistors, generated coil
 models, estimated wire loads); R12 to R18 give those of the core with the switch, drv_last and the detector
 drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches named, as in
@@ -366,12 +366,18 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - Planned: the macro's LVS and LEF checks; ``h2_reject`` and pa's H2 at the band edges with the run
        inductances.
    * - R44
-     - Ideal capacitors in the blocks still to be drawn: ``gate_bias`` holds Cbottom0..3 and ``test_mux`` an output
+     - Ideal capacitors in the blocks still to be drawn: ``gate_bias`` held Cbottom0..3 and ``test_mux`` an output
        estimate, which LVS refuses.
      - minor
-     - Planned with the drawing of those blocks: the estimates leave the blocks, whose extraction holds the bottom
-       plates. Not built.
-     - Planned: LVS of the ``gate_bias`` and ``test_mux`` configurations.
+     - Done: gate_bias, drv_front, test_mux and the load network's capacitors (``load_caps``) are drawn, each with
+       its configuration (DRC, LVS, extraction, one row on the block alone), and every whole-circuit row simulates
+       their extraction. The estimates left the blocks: Cc's bottom plates (118 / 51 / 101 / 270 fF estimated, 29.4
+       / 12.0 / 21.4 / 54.2 fF extracted), C2's and Cm's (302 and 14 fF estimated, 128 and 8.3 fF extracted);
+       test_mux's 50 fF is the run to the pad, ``Cwire_test`` in pa_core with the other runs between blocks. Cp
+       grew from 36 to 37.8 um for the smaller bottom plates (design failures, entry 41).
+     - LVS and the rows ``bias_core_pulldown``, ``front_load_edge``, ``mux_alone_settle`` and
+       ``match_parasitic`` of the four configurations; the planted faults ``gate_bias_replica_open`` (LVS) and
+       ``load_caps_shield`` (``match_parasitic``); every whole-circuit row of ``signoff/anaverra.toml``.
    * - R45
      - The Class-E/F design routine paper prints C5 in its Table III as 0.18 fF; its own resonance relation gives 0.176 pF for 1 nH
        at 12 GHz, so a test typed from the table fails a correct routine.
@@ -387,6 +393,33 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
        (40% at tt) judges the full step. tt holds step 2 at 39.5% against 48.9% at the full step (extracted core,
        ``staircase``); ``held_de`` holds the held step to the specification's 22% at every corner.
      - ``staircase`` (``held_de`` at every corner); the datasheet's held-step table.
+
+   * - R47
+     - A planted fault in a drawn block's schematic alone is never simulated: the run takes the block's
+       extraction, which no longer matches, and stops.
+     - serious
+     - Each fault on a drawn block patches its layout script and its schematic alike and rebuilds the extraction
+       (``hold_resistor_long``, ``bias_slice_shared``, ``trap_cap_size``; design failures, entry 43).
+     - The faults phase of ``signoff run signoff/anaverra.toml``: each fault caught by its row.
+   * - R48
+     - gate_bias is tall (254 um against the switch's 57 um): its GATE ports spread over about 145 um while the
+       switch's G0..G3 lie within 28 um, so the gate runs that the macro draws converge and are longer than
+       pa_core's 100 um estimate.
+     - minor
+     - Planned with the macro (R43): slice 3's two Cc halves side by side to shorten the block, and the gate runs
+       extracted in place of pa_core's 20 fF estimates. Not built.
+     - Planned: the macro's extraction, ``bias_check`` and ``pa`` on it.
+   * - R49
+     - TEST couples 17.7 fF to VDET and 17.4 fF to VREP inside the drawn mux (the transmission gates' interleaved
+       strips).
+     - minor
+     - None: the detector's 0.75 pF hold capacitors take it, and the reads are DC after TM_SEL settles.
+     - ``pa``'s detector error and ``det_transfer`` on the extracted mux.
+   * - R50
+     - drv_front's OUT swings 0.998 V of the 1.08 V rail into drv_last at ss_hot (92%).
+     - minor
+     - None: drv_last's predrivers restore the full rail; its edges are held by ``drv_edge`` and ``drv_load``.
+     - ``front_load`` (its ``swing_v``, printed), ``drv_edge``.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

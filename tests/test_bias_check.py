@@ -89,6 +89,17 @@ def test_slice_out_at_the_full_step(tmp_path):
     assert figures["pulldown_ns"] == pytest.approx(pulldown_ns(2e-9, 2e-9, 0.77), abs=0.05)
 
 
+def test_gate_never_pulled_down(tmp_path):
+    # slice 2's bias never goes: with a ripple of 1.6 V p-p its gate last fell through 0.2 V while
+    # the RF ran, before the last drive edge, and it ends at 0.75 V; the figure is the run's whole
+    # span from the edge (13.6 ns after the RF stops), not that earlier fall's negative time
+    figures, _ = run(tmp_path, rip=1.6, tpd2=1)
+    span = (TSTOP + 13.6e-9 - TLAST) * 1e9
+    assert figures["pulldown2_ns"] == pytest.approx(span, abs=0.05)
+    assert figures["pulldown_ns"] == pytest.approx(span, abs=0.05)
+    assert figures["pulldown1_ns"] == pytest.approx(pulldown_ns(2e-9, 2e-9, 0.76), abs=0.1)
+
+
 @pytest.mark.parametrize("tpd, worst", [((3e-9, 4e-9), 3), ((4e-9, 3e-9), 1)])
 def test_pulldown_worst_in_both_orders(tmp_path, tpd, worst):
     figures, _ = run(tmp_path, tpd1=tpd[0], tpd3=tpd[1])

@@ -248,8 +248,8 @@ def test_tables_from_a_small_run(tmp_path, monkeypatch):
     spec.mkdir()
     (spec / "values.csv").write_text("row,where,value,unit,netlist\npout,tt,9.99,dBm,schematic\n"
                                      "pout,ss_hot,6.31,dBm,schematic\ndet,tt vdrain=0.72,0.21,dB,schematic\n")
-    cells = "* The cells of bench pa\n* switch, extracted by Magic\n* drv_last, extracted by Magic\n" \
-            "* detector, extracted by Magic\n* load_net\n"
+    cells = "* The cells of bench pa\n" + "".join(f"* {name}, extracted by the project\n" for name in (
+        "switch", "drv_last", "detector", "gate_bias", "drv_front", "test_mux", "load_caps")) + "* load_coils\n"
     for corner, power in (("tt", 9.99), ("ss_hot", 6.31)):
         folder = spec / "pa" / corner
         folder.mkdir(parents=True)
@@ -276,6 +276,20 @@ def test_cells_extracted_by_the_project(tmp_path):
     path.write_text("* The cells of bench pa\n* switch, extracted by the project\n* switch\n.subckt switch D G S\n"
                     ".ends switch\n* drv_last, extracted by Magic\n* load_net\n")
     assert datasheet.read_cells(path) == {"switch": True, "drv_last": True, "load_net": False}
+
+
+def test_source_label_names_the_blocks_not_drawn(tmp_path, monkeypatch):
+    # the extracted core is every drawn block; a run with some of them from their schematics names them
+    monkeypatch.chdir(ROOT)
+    config = datasheet.read_config()
+    core = ("switch", "drv_last", "detector", "gate_bias", "drv_front", "test_mux", "load_caps")
+    whole = {name: True for name in core} | {"load_coils": False}
+    part = {name: name in ("switch", "drv_last", "detector") for name in core} | {"load_coils": False}
+    run = datasheet.Run("pa", datasheet.Path("spec/pa/tt"), datasheet.Where("tt"), {}, whole)
+    assert datasheet.source_label("pa", [run], config) == "extracted core"
+    run = datasheet.Run("pa", datasheet.Path("spec/pa/tt"), datasheet.Where("tt"), {}, part)
+    assert datasheet.source_label("pa", [run], config) == ("extracted detector, drv_last, switch, schematic "
+                                                           "drv_front, gate_bias, load_caps, load_coils, test_mux")
 
 
 def test_calibration_must_match_the_run(tmp_path, monkeypatch):
@@ -305,7 +319,8 @@ def test_floor_from_logs_and_rows():
 
 CASES = ROOT / "tests" / "cases"
 CONTROL = "* power_control.inc\n.csparam t_hold_dbm=7.5\n.csparam h_hyst_db=0.5\n"
-EXTRACTED = {"switch": True, "drv_last": True, "detector": True, "load_net": False}
+EXTRACTED = {name: True for name in ("switch", "drv_last", "detector", "gate_bias", "drv_front", "test_mux",
+                                     "load_caps")} | {"load_coils": False}
 
 
 def stair(corner, held=1, settle=12.0, **changes):

@@ -36,7 +36,7 @@ SWEEPS_HEADER = ["corner", "sweep", "step", "fin_ghz", "vdd_v", "vdrain_v", "tem
                  "i12_ma", "vdet_v", "vrep_v"]
 SWEEPS = ("band", "supply", "temp", "held_temp", "held_supply", "frozen_temp", "frozen_supply")
 STEPS = (3, 2, 1, 0)
-DRAWN_CORE = {"switch", "drv_last", "detector"}
+DRAWN_CORE = {"switch", "drv_last", "detector", "gate_bias", "drv_front", "test_mux", "load_caps"}
 COMMAND_SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic (OpenROAD)"}
 MISSING = "missing"
 
@@ -529,7 +529,7 @@ def source_label(bench, runs, config):
         schematic = sorted(name for name, flag in run.cells.items() if not flag)
         if not extracted:
             labels.add("schematic")
-        elif DRAWN_CORE <= set(extracted) and schematic:
+        elif DRAWN_CORE <= set(extracted):
             labels.add("extracted core")
         elif not schematic:
             labels.add(f"extracted {', '.join(extracted)}")

@@ -304,18 +304,35 @@ rails, and each prints the 1.2 V rail's error and the step that the model holds.
 
 ## 4. Layout
 
-Three blocks are drawn with the kit's PCells by one klayout.db script each (`layout/*.py`, explicit coordinates;
-`make layout` writes the GDS to `build/gds/`, none is committed). Each has its own configuration of kind analog
-(`signoff/switch.toml`, `drv_last.toml`, `detector.toml`): DRC in the kit's KLayout deck, LVS, extraction
+The core is drawn, all but the coils: seven blocks with the kit's PCells, by one klayout.db script each
+(`layout/*.py`, explicit coordinates; `make layout` writes the GDS to `build/gds/`, none is committed). Each has
+its own configuration of kind analog (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`, `gate_bias.toml`,
+`drv_front.toml`, `test_mux.toml`, `load_caps.toml`): DRC in the kit's KLayout deck, LVS, extraction
 (capacitance only) and one row on the block alone. `signoff/anaverra.toml` simulates their extracted netlists in
-every whole-circuit row; the metal resistance that extraction leaves out is estimated in `circuit/pa_core.spice`
-(sheet resistance times squares). The pictures are written from the GDS by `layout/png.py`.
+every whole-circuit row, so every whole-circuit row is on the extracted core. Two parts are still estimated:
+- the coils, generated single-pi models (`circuit/coils/`, the cell `load_coils`), since Magic extracts no
+  inductance; signoff labels the whole-circuit rows "on the schematic" for this one cell, which has no layout;
+- the runs between blocks: `circuit/pa_core.spice`'s metal resistance (sheet resistance times squares) and wire
+  loads (gates, drain, RFOUT and TEST's run to the pad), which stay until the macro places the blocks (design
+  review, R43).
+The pictures are written from the GDS by `layout/png.py`.
 
 | block | size | drawn as | picture |
 |---|---|---|---|
 | switch | 112 x 57 um | 4 x 8 cells in four slices (slice 3 the upper two rows, slices 0 to 2 the lower two), a gate tree a slice on Metal3/Metal4 (slice 3 an H of equal length, 59.6 um, to each cell), four gate ports on TopMetal2 on the capacitors' side, drain straps on TopMetal2 and source on TopMetal1, ptap ring and ties | `doc/img/switch.png` |
 | drv_last | 230 x 176 um | four slices side by side, each a NAND2 predriver and a multi-finger output stage, drains on Metal2/Metal3, outputs to TopMetal2 at one edge, six 75 um decoupling cmim above and below | `doc/img/drv_last.png` |
 | detector | 79 x 77 um | follower and replica halves in A B B A with dummies, each half in its own n-well; 13 mirror units interdigitated around the diode; hold and tap capacitors side by side | `doc/img/detector.png` |
+| gate_bias | 170 x 254 um | four slices stacked in the switch's order, each its Cc (bottom plate on DRVk), bias branch, hv pull-down and off-logic together; DRVk ports on TopMetal2 at the drive side, GATEk on TopMetal2 at the side facing the switch; the replicas with the switch's gate length and vertical fingers; the activity pump's bucket and hold capacitors side by side in slice 0, its 48 um hold resistor one straight bar | `doc/img/gate_bias.png` |
+| drv_front | 19 x 21 um | the NAND2 and its inverter in one stripe on drv_last's rows and rails, abutting drv_last's left edge, OUT on its IN lane (Metal4) | `doc/img/drv_front.png` |
+| test_mux | 37 x 21 um | the two transmission gates with their gate logic; TEST on Metal3 at one side, VDET and VREP on Metal4 at the side facing the detector | `doc/img/test_mux.png` |
+| load_caps | 246 x 154 um | every MIM of the load network: C1, C2 in two halves (bottom plates on MATCH), Cp, Cm (bottom plate on TRAP) and four decoupling capacitors; each pin on the edge of its coil: feed west, series south, match north, trap east | `doc/img/load_caps.png` |
+
+The drawn blocks replaced these estimates with their extraction: gate_bias's Cc bottom plates, 118 / 51 / 101 /
+270 fF estimated (3% of Cc), are 29.4 / 12.0 / 21.4 / 54.2 fF to VSS extracted; C2's bottom plate on MATCH, 302 fF
+estimated (2% of C2), is 105 fF to VSS and 22 fF to SERIES (128 fF in all); Cm's on TRAP, 14 fF, is 8.3 fF. With
+a third of the estimate on MATCH, Cp is 37.8 um (2.15 pF, from 36 um), so that MATCH again carries the 2.25 pF the
+network was tuned with (design failures, entry 41). test_mux's 50 fF output capacitor was the run from the mux to
+the pad: it is `Cwire_test` in pa_core, and the mux's own TEST wiring is 43 fF extracted.
 
 Magic extracts one instance a finger, and the hv model gives each instance its fixed gate resistance, so the flat
 netlist has a tenth of the drawn switch's gate resistance and ten times its devices. `make extract` writes Magic's

@@ -401,3 +401,89 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
   `>` as output redirection.
 - **Cause:** in an ngspice control line `>` and `<` redirect output and input.
 - **Fix:** comparisons in the control blocks use `gt`, `lt`, `ge` and `le`.
+
+## 40. gate_bias: DRV0 open at the pump's gates
+- **Failed:** LVS of the first drawn gate_bias: DRV0 did not reach the drive-activity pump's gates (XM2, XM3, XM5).
+- **Cause:** the DRV0 tab that feeds the pump started at the edge of the widest Cc plate (slice 3's), while slice
+  0's plate is narrower, so the tab ended short of slice 0's DRV0.
+- **Fix:** the tab starts at slice 0's own plate (`layout/gate_bias.py`); LVS matches (72 devices, 14 ports).
+
+## 41. The drawn bottom plates at a third of their estimate: the trap's rejection at ff_cold
+- **Failed:** with the load network's capacitors drawn (`load_caps`), `h2_reject` read 20.96 dB at ff_cold against
+  its 21 dB (23.13 dB before); `load_net_ac` on the extracted capacitors.
+- **Cause:** the network was tuned with 302 fF estimated for C2's bottom plates on MATCH (2% of C2); the drawn
+  Metal5 plates give 105 fF to VSS and 22 fF to SERIES, 128 fF in all (Metal5 to substrate is about 7 aF/um2). MATCH
+  lost 174 fF of the 2.25 pF it was tuned with; each 100 fF less on MATCH costs 1.07 dB of rejection at ff_cold
+  (`load_net_ac`, Cp at 36 and 37.8 um).
+- **Fix:** Cp from 36 to 37.8 um (1.95 to 2.15 pF), so that MATCH again carries 2.25 pF: 23.07 dB at ff_cold. The
+  `load_caps` configuration's row `match_parasitic` holds MATCH's parasitic within 30 to 200 fF, each bound at
+  half the margin of the row it protects (`h2_reject` below, `de_nominal_typ` above: 0.57 point of drain
+  efficiency at tt per 100 fF, two schematic pa runs at tt).
+
+## 42. The drawn capacitors simulated from their schematic in every bench
+- **Failed:** the first cut made `load_caps` a cell instantiated inside the cell `load_net`; every bench still
+  simulated `load_caps` from its schematic (the run's `cells.spice` named no extraction for it), with no bottom
+  plates at all: `h2_reject` read 18.3 dB at ff_cold.
+- **Cause:** signoff replaces a cell by its extracted netlist where a deck's own text reaches the cell's file, not
+  for a cell used inside another cell's file.
+- **Fix:** `circuit/load_net.spice` is a plain file, no cell, that includes the coils (the cell `load_coils`) and
+  `load_caps` and joins them in `load_net`; the benches keep their netlist, and `cells.spice` of a pa run names
+  `load_caps` as extracted. `tools/model_fit.py` reads the file in.
+
+## 43. Faults on a drawn block planted in its schematic alone
+- **Failed:** with gate_bias drawn, `hold_resistor_long` and `bias_slice_shared` patched `circuit/gate_bias.spice`
+  only; their runs stopped with "not an extraction of this cell", so the row was not measured, which is no catch.
+- **Cause:** every whole-circuit run simulates the drawn block's extraction, which must match its schematic.
+- **Fix:** each patch changes the layout script and the schematic alike, and its `[[fault]]` rebuilds the
+  extraction (`build = "make build/regrouped/gate_bias.spice"`), as `trap_cap_size` does for `load_caps`.
+
+## 44. Finger widths off the layout grid
+- **Failed:** regrouping gate_bias: XM1_1 and XM1_2 (16 um over 3 fingers, 32 um over 6) fitted no instance; in
+  drv_front, XM5 (62 um over 12 fingers) would not match in LVS or regroup.
+- **Cause:** the PCell cuts a finger to the kit's 5 nm grid (5.333 um drawn as 5.33 um); the schematic's width
+  divided by its fingers is off the grid.
+- **Fix:** `tools/regroup.py` compares a finger as the PCell draws it (w/ng cut to 5 nm; two tests); XM5 is 62.04 um
+  (5.17 um fingers), the next size on the grid.
+
+## 45. DRC on the first drawn test_mux and load_caps
+- **Failed:** test_mux: M1.e, a gate-enable lane 0.20 um from XM17's 0.37 um wide gate strip over more than 1 um
+  (0.22 um needed); load_caps: TM1.b, Cp's TopMetal1 landing 1.22 um from C2a's top plate (1.64 um needed).
+- **Cause:** the lanes were spaced for narrow Metal1; the landing kept only the MIM's own 0.6 um spacing.
+- **Fix:** the five middle lanes moved up 20 nm; the landing starts 1.64 um past the top plate.
+
+## 46. Block benches that measured nothing or the wrong edge
+- **Failed:** `bias_core` printed no figure at first; later it read a gate that was never pulled down as 0 ns, so
+  a hold resistor ten times too long passed. `load_caps_ac` stopped on `p_match[0]`.
+- **Cause:** `linearize` opened a new plot in which the measures did not exist; a `.param` written with spaces hid
+  `stop_high` from signoff's check that the deck uses its parameters; the last fall through 0.2 V came during
+  start-up, before the drive's last edge, and was clamped to 0; ngspice refuses to index a one-point AC vector.
+- **Fix:** `bias_core` linearizes first and measures in that plot, writes its parameters without spaces, and gives a
+  gate still over 0.2 V at the end the run's whole 12 ns from the edge (the long hold resistor reads 12.18 ns);
+  `load_caps_ac` takes the value with `let ... = real(...)`.
+
+## 47. drv_load's input ramps were not drv_front's
+- **Failed:** `benches/drv_load.sp` said its 50 ps input ramps were slower than drv_front's edges; they are faster
+  (a 50 ps ramp is 30 ps from 20 to 80%, drv_front's edges into drv_last are 45 to 71 ps).
+- **Cause:** the claim had not been measured.
+- **Fix:** drv_last's edge at ss_hot is 51.7, 51.3 and 50.5 ps from 50, 100 and 150 ps ramps (schematic gate_bias
+  loads), so the row stands; the comment says so, and drv_front has its own row (`front_load_edge`, drawn drv_last
+  as its load).
+
+## 48. bias_check read a gate never pulled down as a negative time
+- **Failed:** with the planted long hold resistor on the drawn gate_bias, `bias_check` printed pulldown_ns =
+  -19.2 ns at ff_cold (the gates ending at 0.79 V, never pulled down); signoff failed the row only because the
+  figure was negative (`signoff run --only faults`).
+- **Cause:** the gate's last fall through 0.2 V was during start-up, before the last drive edge (the gate's low
+  level while driven is about 0.3 V), and the bench took the time from the edge to that fall; `bias_core` had the
+  same flaw (entry 46).
+- **Fix:** as in `bias_core`: a fall before the edge gives 0 where the gate ends under 0.2 V, and a gate that ends
+  over 0.2 V gives the run's whole span from the edge (13.7 ns); a test on the stand-in (`test_gate_never_pulled_down`)
+  holds it, and fails on the old deck (0.014 ns).
+
+## 49. Two layouts built at once removed each other's files
+- **Failed:** with three faults on drawn blocks, the faults' builds ran side by side; `trap_cap_size`'s build of
+  load_caps stopped in the kit's PCell library with "No such file or directory: /tmp/bondpad_code_pre.py", so the
+  fault could not run (`signoff run --only faults`).
+- **Cause:** the kit's PCell library writes each preprocessed module under the temporary folder by a fixed name and
+  removes it after loading; another layout script loading at the same time removed it first.
+- **Fix:** the Makefile runs each layout script with a temporary folder of its own (TMPDIR).
