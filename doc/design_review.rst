@@ -390,8 +390,8 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - The stretch efficiency is a full-step figure, while tt holds a lower step in operation.
      - minor
      - The datasheet gives the held step's drain efficiency beside the full step's and says that the stretch row
-       (40% at tt) judges the full step. tt holds step 2 at 39.5% against 48.9% at the full step (extracted core,
-       ``staircase``); ``held_de`` holds the held step to the specification's 22% at every corner.
+       (40% at tt) judges the full step. tt holds step 2 at 39.6% against 49.1% at the full step (extracted core
+       with its seven blocks drawn, ``staircase``, CI run of commit 1a34936); ``held_de`` holds the held step to the specification's 22% at every corner.
      - ``staircase`` (``held_de`` at every corner); the datasheet's held-step table.
 
    * - R47
@@ -420,6 +420,18 @@ drawn and extracted (capacitance only), from ``signoff sim`` runs of the benches
      - minor
      - None: drv_last's predrivers restore the full rail; its edges are held by ``drv_edge`` and ``drv_load``.
      - ``front_load`` (its ``swing_v``, printed), ``drv_edge``.
+   * - R51
+     - gate_bias's hold node runs past the four slices' off-logic: its extraction carries 77 fF of wiring beside
+       the 50 fF hold capacitor, so the hold node falls more slowly after the drive stops. The gate pull-down
+       takes 6.08 ns at tt on the block alone against 4.58 ns with it and the switch on their schematics
+       (``bias_core``, stop low, ``signoff sim --schematic``), and 5.96 to 7.14 ns in the macro (CI run of commit
+       1a34936) against 4.48 to 5.75 ns with drv_front and gate_bias on their schematics (CI run of
+       commit 8ac94ee).
+     - minor
+     - None: 2.9 ns of room under the 10 ns row at the worst corner. The shorter block of R48 shortens the run.
+       XC4 could give up the wiring's share of the hold capacitance; it is kept, since the hold node's ripple with
+       a smaller XC4 has not been run.
+     - ``bias_check`` (pulldown, pulldown_mismatch), ``bias_core_pulldown``.
 
 Read and not taken as binding: the hv model card's VDB_MAX of 1.6 V, which contradicts the process
 specification's drain junction figures; the datasheet states it.

@@ -62,34 +62,35 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit 8ac94ee (`.ci/run` on a clean
+The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit 1a34936 (`.ci/run` on a clean
 clone, 8 cores; SIGNOFF PASS: 63 of 63 rows, 7 of 7 faults caught). pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources;
 every whole-circuit bench but `staircase` runs the full step, PWR = 3 (`standby` with every enable low). The
-transistor figures are on the extracted core: the switch, drv_last and the detector are simulated from their
-extracted netlists, regrouped into the drawn instances (capacitance only, with pa_core's estimated metal
-resistance), while drv_front, gate_bias, load_net and test_mux are simulated from their schematics; signoff labels
-such rows "on the schematic" because four blocks have no layout. The model rows come from the `model` and `model_least`
+transistor figures are on the extracted core: all seven drawn blocks (drv_front, drv_last, gate_bias, the switch,
+the load network's capacitors `load_caps`, the detector and test_mux) are simulated from their extracted netlists,
+regrouped into the drawn instances (capacitance only, with pa_core's estimated metal resistance and wire loads
+between the blocks), while the coils (`load_coils`) stay lumped models; signoff labels the whole-circuit rows "on the
+schematic" because the coils have no layout. The model rows come from the `model` and `model_least`
 benches, the Verilog-A model with parameters fitted to each corner's block runs. Each corner runs at its own rails (tt 1.2/0.8 V
 27 C, ss_hot 1.08/0.72 V 105 C, ss_cold 1.08/0.72 V -40 C, ff_cold 1.32/0.88 V -40 C) and at 2.44 GHz unless a row
 says otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power, dBm | >= 7 at tt, >= 5 | 10.37 | 7.19 | 9.26 | 12.52 | extracted core, `pa` |
-| drain efficiency, % | >= 30 at tt, >= 22 | 48.9 | 38.5 | 51.9 | 57.9 | extracted core, `pa` |
-| peak drain voltage at 0.88 V, V | <= 3.3 | 1.93 | 1.62 | 1.87 | 2.14 | extracted core, `pa` |
-| second harmonic at the load, dBc | <= -30 | -47.6 | -48.7 | -46.9 | -37.2 | extracted core, `pa` |
-| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.031 | 0.25 | 0.26 | 0.40 | extracted core, `pa` |
-| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.11 | | | | extracted core, `pa` |
-| total DC power, mW | <= 70 at tt | 61.6 | | | | extracted core, `pa` |
-| output after loss of drive, dBm | <= -40 | -138 | -152 | -145 | -134 | extracted core, `idle` |
-| power ripple over the band, dB | <= 1.0 | 0.18 | 0.16 | 0.25 | 0.16 | model, `model` |
-| model against transistors, dB | <= 0.5 | 0.16 | 0.12 | 0.12 | 0.28 | model and extracted core, `model` |
-| stretch: drain efficiency at tt, full step, % | >= 40 | 48.9 | | | | extracted core, `pa` |
+| output power, dBm | >= 7 at tt, >= 5 | 10.36 | 7.24 | 9.30 | 12.51 | extracted core, `pa` |
+| drain efficiency, % | >= 30 at tt, >= 22 | 49.1 | 38.6 | 52.3 | 58.1 | extracted core, `pa` |
+| peak drain voltage at 0.88 V, V | <= 3.3 | 1.94 | 1.64 | 1.89 | 2.14 | extracted core, `pa` |
+| second harmonic at the load, dBc | <= -30 | -47.9 | -48.7 | -47.6 | -37.1 | extracted core, `pa` |
+| detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.028 | 0.26 | 0.27 | 0.40 | extracted core, `pa` |
+| detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.12 | | | | extracted core, `pa` |
+| total DC power, mW | <= 70 at tt | 60.2 | | | | extracted core, `pa` |
+| output after loss of drive, dBm | <= -40 | -133 | -163 | -150 | -133 | extracted core, `idle` |
+| power ripple over the band, dB | <= 1.0 | 0.19 | 0.16 | 0.26 | 0.17 | model, `model` |
+| model against transistors, dB | <= 0.5 | 0.17 | 0.08 | 0.09 | 0.29 | model and extracted core, `model` |
+| stretch: drain efficiency at tt, full step, % | >= 40 | 49.1 | | | | extracted core, `pa` |
 | held step (section 2.1) | | 2 | 3 | 3 | 1 | extracted core, `staircase` |
-| output power at the held step, dBm | >= 7 at tt, >= 5 | 8.23 | 7.19 | 9.26 | 9.35 | extracted core, `staircase` |
-| drain efficiency at the held step, % | >= 22 | 39.5 | 38.5 | 51.9 | 42.0 | extracted core, `staircase` |
-| detector estimate's error, worst step of 5 dBm or more, dB | <= 0.5 | 0.13 | 0.30 | 0.25 | 0.37 | extracted core, `staircase` |
+| output power at the held step, dBm | >= 7 at tt, >= 5 | 8.24 | 7.24 | 9.31 | 9.36 | extracted core, `staircase` |
+| drain efficiency at the held step, % | >= 22 | 39.6 | 38.6 | 52.3 | 42.0 | extracted core, `staircase` |
+| detector estimate's error, worst step of 5 dBm or more, dB | <= 0.5 | 0.13 | 0.31 | 0.25 | 0.36 | extracted core, `staircase` |
 
 The logic and its flow are judged once (`logic` and `flow`, same run), as the next table gives.
 
@@ -108,36 +109,36 @@ run, are in the next table.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.44 / 10.30 | 7.24 / 7.12 | 9.35 / 9.14 | 12.58 / 12.44 | extracted core, `pa` |
-| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -47.9 | -45.4 | -34.1 | extracted core, `pa` |
-| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.8 / -42.5 | -42.6 / -42.3 | -43.2 / -42.9 | -43.4 / -43.0 | extracted core, `pa` |
-| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -58.2 / -58.9 | -78.8 / -62.6 | -55.3 / -54.5 | -60.3 / -58.9 | extracted core, `pa` |
-| drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 48.9 | 38.5 | 51.9 | 57.9 | extracted core, `pa` |
-| drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.14 | 0.95 | 1.00 | 1.18 | extracted core, `pa` |
-| settling between two 20-cycle windows, dB | <= 0.05 | 0.002 | 0.026 | 0.033 | 0.000 | extracted core, `pa` |
-| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.93 | 1.62 | 1.87 | 2.14 | extracted core, `pa` |
-| switch V(D,G), worst slice gate, over the run at 0.88 V, V | <= 3.0 | 1.60 | 1.33 | 1.47 | 1.89 | extracted core, `pa` |
-| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.93 / 1.93 | 1.60 / 1.60 | 1.83 / 1.83 | 2.14 / 2.14 | extracted core, `idle` |
-| switch V(D,S) / V(D,G) into a 3:1 load, eight phases and three step segments, 0.88 V, V | <= 3.0 | 2.40 / 2.19 | 1.97 / 1.67 | 2.34 / 2.02 | 2.79 / 2.69 | extracted core, `vswr` |
-| drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 27.0 | 20.2 | 22.9 | 34.6 | extracted core, `vswr` |
+| output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.43 / 10.28 | 7.29 / 7.18 | 9.40 / 9.19 | 12.57 / 12.42 | extracted core, `pa` |
+| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -48.0 | -46.0 | -34.1 | extracted core, `pa` |
+| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.8 / -42.4 | -42.7 / -42.7 | -43.5 / -42.9 | -43.3 / -42.8 | extracted core, `pa` |
+| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -57.2 / -56.3 | -67.2 / -64.2 | -68.3 / -62.2 | -57.2 / -55.9 | extracted core, `pa` |
+| drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 49.1 | 38.6 | 52.3 | 58.1 | extracted core, `pa` |
+| drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.10 | 0.94 | 0.97 | 1.17 | extracted core, `pa` |
+| settling between two 20-cycle windows, dB | <= 0.05 | 0.002 | 0.021 | 0.026 | 0.000 | extracted core, `pa` |
+| switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.94 | 1.64 | 1.89 | 2.14 | extracted core, `pa` |
+| switch V(D,G), worst slice gate, over the run at 0.88 V, V | <= 3.0 | 1.60 | 1.29 | 1.49 | 1.89 | extracted core, `pa` |
+| switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.93 / 1.93 | 1.62 / 1.62 | 1.86 / 1.86 | 2.14 / 2.14 | extracted core, `idle` |
+| switch V(D,S) / V(D,G) into a 3:1 load, eight phases and three step segments, 0.88 V, V | <= 3.0 | 2.41 / 2.19 | 1.98 / 1.68 | 2.37 / 2.03 | 2.78 / 2.68 | extracted core, `vswr` |
+| drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 26.7 | 20.2 | 22.7 | 34.2 | extracted core, `vswr` |
 | standby current, EN low, CLK stopped, no RF, uA | <= 0.2 at tt, <= 20 at ss_hot | 0.085 | 0.25 | | | extracted core, `standby` |
-| output after the drive stops high, dBm | <= -40 | -129 | -142 | -137 | -135 | extracted core, `idle` |
+| output after the drive stops high, dBm | <= -40 | -128 | -144 | -134 | -134 | extracted core, `idle` |
 | drain current after loss of drive, low / high, mA | <= 1 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | extracted core, `idle` |
-| drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 38.5 | 55.9 | 51.8 | 27.1 | drv_last extracted, `drv_edge` |
-| gate pull-down after loss of drive, worst slice, ns | <= 10 | 4.48 | 5.75 | 5.42 | 3.52 | drv_last and switch extracted, `bias_check` |
-| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 4.57 | | | | drv_last and switch extracted, `bias_check` |
-| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.42 / 0.75 | 0.83 / 2.48 | 1.84 / 3.48 | 1.39 / 1.54 | drv_last and switch extracted, `bias_check` |
+| drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 37.6 | 54.5 | 50.4 | 26.5 | driver chain, gate_bias and switch extracted, `drv_edge` |
+| gate pull-down after loss of drive, worst slice, ns | <= 10 | 5.96 | 7.14 | 6.66 | 4.79 | driver chain, gate_bias and switch extracted, `bias_check` |
+| gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 6.19 | | | | driver chain, gate_bias and switch extracted, `bias_check` |
+| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.22 / 0.30 | 1.26 / 3.50 | 2.47 / 5.13 | 1.09 / 1.13 | driver chain, gate_bias and switch extracted, `bias_check` |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
-| network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 30.6 | 31.8 | 23.1 | schematic load_net, `load_net_ac` |
-| detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.39 | 0.20 | 0.20 | extracted detector, `det_transfer` |
-| detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.9 | -2.1 | -2.0 | extracted detector, `det_transfer` |
-| TEST settling after TM_SEL turns, to 1 mV, ns | <= 20 | 8.3 | 9.3 | 13.9 | 7.9 | schematic test_mux, `mux_check` |
-| model against transistors at the least step, dB | <= 0.5 | 0.33 | 0.14 | 0.47 | 0.19 | model and extracted core, `model_least` |
-| model against transistors on the 1.2 V rail's power, full / least step, % | <= 10 | 7.8 / 2.5 | 7.8 / 2.1 | 8.7 / 2.5 | 6.9 / 2.3 | model and extracted core, `model`, `model_least` |
+| network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 31.1 | 32.3 | 23.1 | extracted load_caps and lumped coils, `load_net_ac` |
+| detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.40 | 0.21 | 0.19 | extracted detector and test_mux, `det_transfer` |
+| detector floor with no output, read through the formula, dBm | <= 0 | -2.2 | -1.9 | -2.4 | -2.0 | extracted detector and test_mux, `det_transfer` |
+| TEST settling after TM_SEL turns, to 1 mV, ns | <= 20 | 8.0 | 9.0 | 13.8 | 7.6 | extracted test_mux, `mux_check` |
+| model against transistors at the least step, dB | <= 0.5 | 0.35 | 0.02 | 0.45 | 0.23 | model and extracted core, `model_least` |
+| model against transistors on the 1.2 V rail's power, full / least step, % | <= 10 | 7.7 / 2.5 | 8.0 / 2.2 | 9.0 / 2.6 | 6.9 / 2.3 | model and extracted core, `model`, `model_least` |
 
-The rails' power at 2.44 GHz (`pa`, same run): drain 22.3 / 13.6 / 16.2 / 30.8 mW and 1.2 V rail 39.3 / 28.7 /
-28.9 / 50.9 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
-denominator 17.6 / 12.3 / 18.6 / 21.8%. The 1.2 V rail stays over the 30 mW aimed at (listed in
+The rails' power at 2.44 GHz (`pa`, same run): drain 22.1 / 13.7 / 16.3 / 30.7 mW and 1.2 V rail 38.0 / 28.0 /
+28.2 / 49.4 mW at tt / ss_hot / ss_cold / ff_cold; power-added efficiency with both rails' DC power in the
+denominator 18.0 / 12.6 / 19.1 / 22.2%. The 1.2 V rail stays over the 30 mW aimed at (listed in
 `signoff/pending`), and the drain is at about 1 V when the switch turns on: the network is kept at its efficiency
 rather than at zero-voltage switching (design failures, entries 27 and 29). The standby figure leaves out the
 control logic, which draws nothing through d_cosim: 82.9 uW clocked at 50 MHz and 0.020 uW with the clock stopped
@@ -156,65 +157,71 @@ the down pass; the up pass reads the same within 0.001 dB). An error is the esti
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| output power, steps 3 / 2 / 1 / 0, dBm | 10.37 / 8.23 / 5.93 / 3.71 | 7.19 / 4.26 / 1.50 / -0.98 | 9.26 / 7.00 / 4.64 / 2.35 | 12.52 / 11.05 / 9.35 / 7.52 |
-| drain efficiency, % | 48.9 / 39.5 / 31.0 / 24.3 | 38.5 / 28.8 / 21.5 / 16.2 | 51.9 / 41.9 / 32.8 / 25.4 | 57.9 / 50.2 / 42.0 / 34.3 |
-| drain rail, mW | 22.3 / 16.8 / 12.6 / 9.7 | 13.6 / 9.3 / 6.6 / 4.9 | 16.2 / 11.9 / 8.9 / 6.8 | 30.8 / 25.4 / 20.5 / 16.4 |
-| 1.2 V rail, mW | 39.3 / 21.5 / 14.8 / 11.3 | 28.7 / 15.9 / 11.0 / 8.4 | 28.9 / 16.1 / 11.0 / 8.4 | 50.9 / 28.0 / 19.3 / 14.7 |
-| total DC power, mW | 61.6 / 38.4 / 27.5 / 21.0 | 42.3 / 25.2 / 17.5 / 13.3 | 45.1 / 28.0 / 19.9 / 15.2 | 81.7 / 53.4 / 39.8 / 31.2 |
-| steps 3-2 / 2-1 / 1-0, dB | 2.15 / 2.29 / 2.22 | 2.93 / 2.76 / 2.48 | 2.27 / 2.35 / 2.29 | 1.47 / 1.70 / 1.84 |
-| span, dB | 6.66 | 8.17 | 6.91 | 5.00 |
-| V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.36 / 1.18 | 1.56 / 1.37 | 2.14 / 1.97 |
-| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.42 / 1.59 | 1.17 / 1.04 / 1.08 / 1.18 | 1.16 / 1.18 / 1.24 / 1.37 | 1.87 / 1.81 / 1.82 / 1.97 |
-| vbias of slices 1 to 3, lowest / highest over the three, V | -0.012 / 0.936 | -0.007 / 0.926 | -0.044 / 0.957 | -0.013 / 0.916 |
-| settling after the worst change, ns | 8.0 | 12.1 | 12.1 | 5.6 |
-| deepest dip after a change, dB | 0.38 | 0.33 | 0.69 | 0.24 |
-| detector estimate, steps 3 / 2 / 1 / 0, dBm | 10.41 / 8.28 / 6.06 / 4.06 | 7.49 / 4.76 / 2.53 / 0.94 | 9.51 / 7.17 / 4.91 / 2.83 | 12.15 / 10.79 / 9.13 / 7.33 |
-| estimate's error, dB | +0.04 / +0.05 / +0.13 / +0.35 | +0.30 / +0.50 / +1.03 / +1.92 | +0.25 / +0.18 / +0.27 / +0.48 | -0.37 / -0.26 / -0.23 / -0.19 |
+| output power, steps 3 / 2 / 1 / 0, dBm | 10.36 / 8.24 / 5.95 / 3.73 | 7.24 / 4.29 / 1.49 / -1.00 | 9.31 / 7.05 / 4.66 / 2.36 | 12.51 / 11.05 / 9.36 / 7.52 |
+| drain efficiency, % | 49.1 / 39.6 / 31.0 / 24.3 | 38.6 / 28.6 / 21.2 / 16.0 | 52.3 / 41.9 / 32.6 / 25.2 | 58.1 / 50.3 / 42.0 / 34.3 |
+| drain rail, mW | 22.1 / 16.8 / 12.7 / 9.7 | 13.7 / 9.4 / 6.7 / 5.0 | 16.3 / 12.1 / 9.0 / 6.8 | 30.7 / 25.4 / 20.5 / 16.5 |
+| 1.2 V rail, mW | 38.0 / 20.9 / 14.4 / 11.0 | 28.0 / 15.6 / 10.7 / 8.2 | 28.2 / 15.7 / 10.8 / 8.2 | 49.4 / 27.2 / 18.7 / 14.3 |
+| total DC power, mW | 60.2 / 37.7 / 27.1 / 20.7 | 41.7 / 25.0 / 17.4 / 13.1 | 44.5 / 27.8 / 19.8 / 15.0 | 80.0 / 52.5 / 39.2 / 30.8 |
+| steps 3-2 / 2-1 / 1-0, dB | 2.13 / 2.29 / 2.21 | 2.95 / 2.80 / 2.49 | 2.25 / 2.39 / 2.31 | 1.45 / 1.70 / 1.83 |
+| span, dB | 6.63 | 8.24 | 6.95 | 4.99 |
+| V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.37 / 1.19 | 1.58 / 1.38 | 2.14 / 1.97 |
+| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.41 / 1.59 | 1.13 / 1.03 / 1.08 / 1.19 | 1.17 / 1.17 / 1.24 / 1.38 | 1.87 / 1.80 / 1.82 / 1.97 |
+| vbias of slices 1 to 3, lowest / highest over the three, V | -0.011 / 0.935 | -0.006 / 0.922 | -0.020 / 0.954 | -0.013 / 0.915 |
+| settling after the worst change, ns | 8.0 | 12.1 | 12.1 | 5.5 |
+| deepest dip after a change, dB | 0.35 | 0.38 | 0.46 | 0.21 |
+| detector estimate, steps 3 / 2 / 1 / 0, dBm | 10.41 / 8.29 / 6.08 / 4.09 | 7.55 / 4.79 / 2.53 / 0.94 | 9.56 / 7.24 / 4.94 / 2.85 | 12.14 / 10.80 / 9.13 / 7.34 |
+| estimate's error, dB | +0.04 / +0.06 / +0.13 / +0.35 | +0.31 / +0.50 / +1.04 / +1.94 | +0.25 / +0.19 / +0.28 / +0.49 | -0.36 / -0.26 / -0.22 / -0.18 |
 | VREP at TEST, V | 0.6303 | 0.6260 | 0.6844 | 0.6280 |
 | held step | 2 | 3 | 3 | 1 |
-| held step's output / drain efficiency, dBm / % | 8.23 / 39.5 | 7.19 / 38.5 | 9.26 / 51.9 | 9.35 / 42.0 |
-| held step's drain / 1.2 V rail / total DC, mW | 16.8 / 21.5 / 38.4 | 13.6 / 28.7 / 42.3 | 16.2 / 28.9 / 45.1 | 20.5 / 19.3 / 39.8 |
-| held step's estimate over T / step under it, its estimate under T, dB | +0.78 / 1, 1.44 | -0.01 / 2, 2.74 | +2.01 / 2, 0.33 | +1.63 / 0, 0.17 |
+| held step's output / drain efficiency, dBm / % | 8.24 / 39.6 | 7.24 / 38.6 | 9.31 / 52.3 | 9.36 / 42.0 |
+| held step's drain / 1.2 V rail / total DC, mW | 16.8 / 20.9 / 37.7 | 13.7 / 28.0 / 41.7 | 16.3 / 28.2 / 44.5 | 20.5 / 18.7 / 39.2 |
+| held step's estimate over T / step under it, its estimate under T, dB | +0.79 / 1, 1.42 | +0.05 / 2, 2.71 | +2.06 / 2, 0.26 | +1.63 / 0, 0.16 |
 
 The rows on the staircase: adjacent steps 1.5 to 3.5 dB apart and a span of at least 6 dB at tt, at least 0.5 dB
 apart at every corner, V(D,S) and every slice's V(D,G) at most 3.0 V, each step within 0.1 dB of its output
 30 ns after the slice's last enable edge, and at the held step: output at least 5 dBm (7 dBm at tt), drain
 efficiency at least 22%, and the estimate within 0.5 dB at every step of 5 dBm or more. The held output spans
-7.19 to 9.35 dBm over the four corners, against 7.19 to 12.52 dBm at the full step, and the held step's DC power
-38.4 to 45.1 mW against 42.3 to 81.7 mW. ss_hot holds the full step although its estimate is 0.01 dB under T:
-nothing higher is there. At ff_cold step 0's estimate is 0.17 dB under T, within the detector's error there;
-held, it would give 7.52 dBm. The detector reads high at the low steps (+1.9 dB at -0.98 dBm, ss_hot), which
+7.24 to 9.36 dBm over the four corners, against 7.24 to 12.51 dBm at the full step, and the held step's DC power
+37.7 to 44.5 mW against 41.7 to 80.0 mW. ss_hot holds the full step with its estimate 0.05 dB over T (0.01 dB
+under T when four blocks were simulated from their schematics); under T it would hold it too, since nothing higher
+is there. At ff_cold step 0's estimate is 0.16 dB under T, within the detector's error there;
+held, it would give 7.52 dBm. The detector reads high at the low steps (+1.9 dB at -1.00 dBm, ss_hot), which
 keeps the controller off steps whose output is under 5 dBm: with h = 0.5 dB, an output under 5 dBm reads under
 T - h = 7 dBm at every corner. Into a 3:1 load at 315 degrees and 0.88 V (`vswr`, extracted, ff_cold), slice 3
-going out reads 2.75 / 2.45 V (V(D,S) / V(D,G)), coming back in 2.79 / 2.69 V (the run's worst, on slice 3's gate),
+going out reads 2.75 / 2.42 V (V(D,S) / V(D,G)), coming back in 2.78 / 2.68 V (the run's worst, on slice 3's gate),
 and the EN fall (BIAS_EN0 and slices 1 to 3 first, DRV_EN0 20 ns later) 2.75 / 2.40 V.
 
 The model holds the same step as the transistors at tt, ss_hot and ff_cold (2, 3 and 1) and one step lower at
-ss_cold (step 2 at 7.43 dBm in the model, where the transistors' step 2 gives 7.00 dBm with an estimate of 7.17 dBm,
+ss_cold (step 2 at 7.43 dBm in the model, where the transistors' step 2 gives 7.05 dBm with an estimate of 7.24 dBm,
 under T); listed in `signoff/pending` after three recorded attempts (design failures, entry 38).
 
 ### 2.2 Sign-off
 
-The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`) sign them off
-alone on the regrouped netlists: DRC, LVS and one row each. The planted faults, each caught in the run above: the
-drawn switch's gate drop left off one of slice 3's cells (LVS), the hold-node resistor ten times too long
-(pulldown), slice 1's series resistor drawn to slice 0's vbias (least_step_vbias: 168.3 mV at ss_cold against
-1.84 mV), the trap capacitor drawn 30 um square instead of 21.5 um (model_agree_typ: 0.574 dB at tt against
-0.165 dB), the trap coil taken from the pi coil's line (h2_reject: 18.6 to 19.7 dB against 23.1 dB or more),
-BIAS_EN raised with DRV_EN in pa_ctrl, PWR taken on a single sample, and the model's slice weights taken in reverse
-order (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from that run (`make datasheet`),
+The drawn blocks' own configurations (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`,
+`drv_front.toml`, `gate_bias.toml`, `test_mux.toml`, `load_caps.toml`) sign them off alone on the regrouped
+netlists: DRC, LVS and one row each (in the same CI run: `front_load_edge` 71.0 ps at worst against 80,
+`mux_alone_settle` 13.8 ns against 20, `match_parasitic` 128 fF within 30 to 200, `bias_core_pulldown` 7.4 ns
+against 10). The planted faults, each caught in the run above: the drawn switch's gate drop left off one of slice
+3's cells (LVS), slice 2's replica drawn with its gate off its drain (gate_bias's LVS), the hold-node resistor ten
+times too long (pulldown: 13.6 ns at ff_cold against 10; bias_core_pulldown: 12.2 ns at ss_hot), slice 1's series
+resistor drawn to slice 0's vbias (least_step_vbias: 172.4 mV at ss_cold against 2.47 mV), the trap capacitor
+drawn 30 um square instead of 21.5 um (model_agree_typ: 0.578 dB at tt against 0.168 dB), a Metal4 ground
+shield drawn under C2's bottom plates on MATCH (match_parasitic: 757 fF against at most 200), the trap coil taken from
+the pi coil's line (h2_reject: 19.0 to 19.9 dB against 23.1 dB or more), BIAS_EN raised with DRV_EN in pa_ctrl,
+PWR taken on a single sample, and the model's slice weights taken in reverse order (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from that run (`make datasheet`),
 and the model's sweeps (`doc/model_sweeps.csv`) were written by `make sweeps MODEL_RUN=build/signoff/anaverra` from
 its fits.
 
-The CI run of commit 8ac94ee on a clean clone beside the shared folder, with an empty HOME, took 23.0 minutes on 8
-cores (`make test` 1380 s: 281 pytest tests in 181 s, anaverra's rows 1016 s and its faults 122 s) and ended
-SIGNOFF PASS on all four configurations. The faults phase lasts as long as its longest fault, `trap_cap_size`
-(about 121 s: the model's fit and one pa run at tt); `bias_slice_shared` and `hold_resistor_long` take about 110 s
-and the logic and network faults under 10 s. anaverra's rows hold 44 runs of the pa bench (20 of them the
+The CI run of commit 1a34936 on a clean clone beside the shared folder, with an empty HOME, took 21.5 minutes on 8
+cores (`make test` 1283 s: 295 pytest tests in 311 s, anaverra's rows 676 s and its faults 97 s; the seven block
+configurations about 2 minutes together, gate_bias's two faults 49 s of it) and ended SIGNOFF PASS on all eight
+configurations. The faults phase lasts as long as its longest fault, `trap_cap_size` (about 96 s: the model's
+fit and one pa run at tt); `bias_slice_shared` and `hold_resistor_long` take about 86 s and the logic and network
+faults under 10 s. anaverra's rows hold 44 runs of the pa bench (20 of them the
 detector's mismatch samples) and 8 whole-circuit pa runs in the model benches (one at the full step and one at the
 least step a corner; the least step's 4 are new), 16 idle runs, 4 vswr, 2 standby, 4 staircase and 14 bias_check
 runs (10 of them mismatch samples).
-In that run a pa run took 61 to 91 s of wall time, a staircase run 226 to 366 s and each model bench about 105 s
+In that run a pa run took 32 to 67 s of wall time, a staircase run 138 to 248 s and each model bench about 77 s
 at tt, with the runs sharing 8 cores.
 
 The crossings in `doc/crossings.md` (`make crossings`, outside CI, three simulations at a time) are from commit
