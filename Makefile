@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/$*.py $@; status=$$?; rm -rf $$tmp; exit $$status
 
+# the layouts drawn with a shared module of helpers are rebuilt when it changes
+build/gds/drv_last.gds build/gds/drv_front.gds build/gds/test_mux.gds: layout/lv_rows.py
+build/gds/detector.gds build/gds/load_caps.gds: layout/plain_cell.py
+
 # extracted netlists: Magic's one instance a finger (signoff extract), regrouped into
 # the drawn PCell instances, since the hv model gives every instance its own gate resistance
 extract: $(LAYOUTS:%=build/regrouped/%.spice)

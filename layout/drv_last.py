@@ -51,18 +51,15 @@
 # drain straps (drain_straps), its risers, and its TopMetal2 to the right edge. The run
 # from the port to the slice's Cc is the level above's. Extraction is capacitance only, so
 # these stand beside each slice's output in circuit/pa_core.spice.
-import os
 import sys
 
-PDK_PY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api", "source", "python")]
+import klayout.db as db
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+# the kit's lv PCells, the stripe's rails and the drawing helpers shared with drv_front and test_mux
+from lv_rows import RAIL_W, V_ARRAY_SPACE, Block, dev_w, device, rail, snap, strapped, to_rail
 
 # --- sizes: keep equal to circuit/drv_last.spice ---------------------------
 FINGER_W = 5.0      # um; wider fingers of this model lose drive
-GATE_L = 0.13       # um, sg13_lv
 # fingers per slice: P on IN, P on EN, N on IN, N on EN, output P, output N
 SLICES = (
     (15, 2, 7, 24, 50, 20),       # slice 0, 7 switch cells
@@ -73,15 +70,7 @@ SLICES = (
 CAP_SIDE = 75.0     # cmim, 8.4 pF each; 75 um is the kit's largest MIM (5625 um2)
 CAP_COLUMNS = 3     # 3 above and 3 below the transistor rows: 6 decaps
 
-# --- the kit's PCell geometry (pmos/nmos with 5 um fingers) ----------------
-SD_PITCH = 0.51     # contact 0.16 + 2 x 0.11 contact-to-gate + L 0.13
-SD_X0 = 0.07        # first source/drain Metal1 strip, from the active edge
-STRIP_W = 0.16      # Metal1 strip width as drawn by the PCell
-POLY_X0 = 0.34      # first gate, from the active edge
-POLY_EXT = 0.18     # gate end cap over the active (Gat.c)
-
 # --- rows, relative to the stripe's bottom edge -----------------------------
-RAIL_W = 3.0        # each rail: Metal1..Metal4 stacked, 3 um wide
 N_Y = 3.6           # N active bottom (rail + 0.6 um)
 P_Y = 12.6          # P active bottom (4 um gate region between the rows)
 VDD_Y = 18.2        # VDD12 rail bottom (P active top + 0.6 um)
@@ -124,153 +113,10 @@ TM2_SP = 5.05                              # TM2.bR: 5 um beside a line over 5 u
 # its resistance falls
 TRACK_H = (9.0, 5.0, 7.0)
 
-# --- layers (GDS layer, datatype) ----------------------------------------------
-L = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
-PIN = {"Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2),
-       "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
+# --- metal and via resistance -------------------------------------------------
 RPSQ = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
         "TopMetal1": 0.018, "TopMetal2": 0.011}                      # kit ITF, ohm/sq
 RPV = {"Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}     # kit ITF, ohm a via
-
-GRID = 0.005
-V_ARRAY_SPACE = 0.29   # Via1..Via4 space in arrays over 3 x 3 (Vn.b1)
-
-
-def snap(v):
-    return round(v / GRID) * GRID
-
-
-def dev_w(ng):
-    """Active width of a PCell of ng fingers."""
-    return 2 * SD_X0 + STRIP_W + ng * SD_PITCH
-
-
-class Block:
-    """The top cell and its drawing helpers, in um."""
-
-    def __init__(self, name):
-        self.ly = db.Layout()
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(name)
-        self.regions = {}
-
-    def layer(self, name):
-        spec = L.get(name) or PIN[name.split(":")[0]]
-        return self.ly.layer(db.LayerInfo(*spec))
-
-    def rect(self, name, x1, y1, x2, y2):
-        """Collect a rectangle; same-layer shapes are merged when written."""
-        box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.regions.setdefault(name, db.Region()).insert(box.to_itype(self.ly.dbu))
-
-    def cut(self, name, region):
-        self.regions[name] = self.regions[name] - region
-
-    def vias(self, name, x1, y1, x2, y2, size, space, enc):
-        """Fill (x1, y1, x2, y2) less the enclosure with a centred via array; its count."""
-        pitch = size + space
-        nx = int((x2 - x1 - 2 * enc - size) / pitch + 1e-9) + 1
-        ny = int((y2 - y1 - 2 * enc - size) / pitch + 1e-9) + 1
-        if nx < 1 or ny < 1:
-            raise ValueError(f"no room for {name} in ({x1}, {y1}, {x2}, {y2})")
-        x0 = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
-        y0 = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
-        for i in range(nx):
-            for j in range(ny):
-                x, y = x0 + i * pitch, y0 + j * pitch
-                self.rect(name, x, y, x + size, y + size)
-        return nx * ny
-
-    def pcell(self, name, params, x, y, rot=0):
-        cell = self.ly.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {name}")
-        trans = db.DCplxTrans(1.0, rot, False, x, y)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell
-
-    def label(self, layer, text, x1, y1, x2, y2):
-        """A port: pin shape and text on the metal's pin purpose, in the top cell."""
-        self.rect(layer + ":pin", x1, y1, x2, y2)
-        li = self.layer(layer + ":pin")
-        self.top.shapes(li).insert(db.DText(text, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-    def write(self, path):
-        for name, region in self.regions.items():
-            self.top.shapes(self.layer(name)).insert(region.merged())
-        opts = db.SaveLayoutOptions()
-        opts.format = "GDS2"
-        opts.write_context_info = False
-        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-        self.ly.write(path, opts)
-
-
-def via_column(b, xc, y1, y2, layers=("Via1", "Via2")):
-    """Via1 (and stacked vias) down a strip between y1 and y2, 0.10 um in from its ends."""
-    for name in layers:
-        b.vias(name, xc - 0.095, y1 + 0.10, xc + 0.095, y2 - 0.10, 0.19, 0.22, 0.05)
-
-
-def device(b, kind, ng, x0, y0):
-    """One multi-finger PCell at (x0, y0): its strips' x centres (sources, drains) and gate span."""
-    w = f"{snap(ng * FINGER_W):.3f}u"
-    cell = b.pcell(kind, {"w": w, "l": f"{GATE_L}u", "ng": str(ng)}, x0, y0)
-    width = cell.dbbox().width() if kind == "nmos" else cell.dbbox().width() - 0.62
-    if abs(width - dev_w(ng)) > 0.001:
-        raise RuntimeError(f"{kind} ng={ng}: PCell is {width} um wide, expected {dev_w(ng)}")
-    xs = [x0 + SD_X0 + k * SD_PITCH + STRIP_W / 2 for k in range(ng + 1)]
-    g0 = x0 + POLY_X0
-    g1 = x0 + POLY_X0 + (ng - 1) * SD_PITCH + GATE_L
-    # gate bar: poly across the finger ends on the gate-region side, a contact per finger
-    if kind == "pmos":   # P: gates tied below the row
-        py1, py2 = y0 - POLY_EXT - 0.50, y0 - POLY_EXT + 0.02
-    else:                # N: gates tied above the row
-        py1, py2 = y0 + FINGER_W + POLY_EXT - 0.02, y0 + FINGER_W + POLY_EXT + 0.50
-    b.rect("GatPoly", g0 - 0.10, py1, g1 + 0.10, py2)
-    cy = (py1 + py2) / 2
-    for k in range(ng):
-        xc = x0 + POLY_X0 + k * SD_PITCH + GATE_L / 2
-        b.rect("Cont", xc - 0.08, cy - 0.08, xc + 0.08, cy + 0.08)
-    return xs[0::2], xs[1::2], (g0 - 0.10, g1 + 0.10)
-
-
-def to_rail(b, strips, y0, rail_y):
-    """Source strips on Metal1 straight into the rail edge at rail_y."""
-    for xc in strips:
-        if rail_y > y0:
-            b.rect("Metal1", xc - STRIP_W / 2, y0 + FINGER_W - 0.1, xc + STRIP_W / 2, rail_y + 0.1)
-        else:
-            b.rect("Metal1", xc - STRIP_W / 2, rail_y - 0.1, xc + STRIP_W / 2, y0 + 0.1)
-
-
-def strapped(b, strips, y1, y2, layers=("Via1", "Via2")):
-    """Strips widened to 0.21 um (V1.c) on y1..y2 with a via column, under a Metal2 bar; its x span."""
-    for xc in strips:
-        b.rect("Metal1", xc - 0.105, y1, xc + 0.105, y2)
-        via_column(b, xc, y1, y2, layers)
-    x1, x2 = strips[0] - 0.15, strips[-1] + 0.15
-    b.rect("Metal2", x1, y1 + 0.10, x2, y2 - 0.10)
-    return x1, x2
-
-
-def rail(b, y1, x1, x2, net, gaps=()):
-    """Metal1..Metal4 rail with via arrays; VSS also meets the Metal5 plane. Metal2 (and
-    Via1, Via2) leave each gap (x1, x2) open for a line that crosses the rail."""
-    for m in ("Metal1", "Metal3", "Metal4"):
-        b.rect(m, x1, y1, x2, y1 + RAIL_W)
-    for v in ("Via3",) + (("Via4",) if net == "VSS" else ()):
-        b.vias(v, x1, y1, x2, y1 + RAIL_W, 0.19, 0.63, 0.10)
-    edges = [x1] + [e for gap in sorted(gaps) for e in gap] + [x2]
-    for xa, xb in zip(edges[0::2], edges[1::2]):
-        b.rect("Metal2", xa, y1, xb, y1 + RAIL_W)
-        for v in ("Via1", "Via2"):
-            b.vias(v, xa, y1, xb, y1 + RAIL_W, 0.19, 0.63, 0.10)
 
 
 def predriver(b, ngs, x_right, ys, x_en):
@@ -284,19 +130,19 @@ def predriver(b, ngs, x_right, ys, x_en):
     if x_pen < x_nen or x_pin - x_nin > -1.4:
         raise RuntimeError("predriver: P on EN must lie over N on EN, P on IN beyond N on IN")
     yn, yp = ys + N_Y, ys + P_Y
-    s_pen, d_pen, g_pen = device(b, "pmos", ng_pen, x_pen, yp)
-    s_pin, d_pin, g_pin = device(b, "pmos", ng_pin, x_pin, yp)
-    s_nen, d_nen, g_nen = device(b, "nmos", ng_nen, x_nen, yn)
-    s_nin, d_nin, g_nin = device(b, "nmos", ng_nin, x_nin, yn)
+    s_pen, d_pen, g_pen = device(b, "pmos", ng_pen, FINGER_W, x_pen, yp)
+    s_pin, d_pin, g_pin = device(b, "pmos", ng_pin, FINGER_W, x_pin, yp)
+    s_nen, d_nen, g_nen = device(b, "nmos", ng_nen, FINGER_W, x_nen, yn)
+    s_nin, d_nin, g_nin = device(b, "nmos", ng_nin, FINGER_W, x_nin, yn)
 
     # P: sources to VDD12, drains (mid) on one Metal2 bar and the Metal3 plate
-    to_rail(b, s_pen + s_pin, yp, ys + VDD_Y)
+    to_rail(b, s_pen + s_pin, yp, yp + FINGER_W, ys + VDD_Y)
     dp1, _ = strapped(b, d_pen, yp, yp + FINGER_W)
     _, dp2 = strapped(b, d_pin, yp, yp + FINGER_W)
     b.rect("Metal2", dp1, yp + 0.10, dp2, yp + FINGER_W - 0.10)
     b.rect("Metal3", dp1, yp + 0.10, dp2, yp + FINGER_W - 0.10)
     # N on EN: sources to VSS, drains (nst) on Metal2 only
-    to_rail(b, s_nen, yn, ys + RAIL_W)
+    to_rail(b, s_nen, yn, yn + FINGER_W, ys + RAIL_W)
     e1, _ = strapped(b, d_nen, yn, yn + FINGER_W, ("Via1",))
     # N on IN: sources (nst) on the lower bar, joined to N on EN's bar; drains (mid) on the
     # upper bar, with Via2 to the mid plate
@@ -326,10 +172,10 @@ def output_stage(b, ng_p, ng_n, x_left, ys):
     """The inverter: P from x_left, N right-aligned under it; OUT one Metal3 plate."""
     x_right = x_left + dev_w(ng_p)
     yn, yp = ys + N_Y, ys + P_Y
-    s_p, d_p, g_p = device(b, "pmos", ng_p, x_left, yp)
-    s_n, d_n, g_n = device(b, "nmos", ng_n, x_right - dev_w(ng_n), yn)
-    to_rail(b, s_p, yp, ys + VDD_Y)
-    to_rail(b, s_n, yn, ys + RAIL_W)
+    s_p, d_p, g_p = device(b, "pmos", ng_p, FINGER_W, x_left, yp)
+    s_n, d_n, g_n = device(b, "nmos", ng_n, FINGER_W, x_right - dev_w(ng_n), yn)
+    to_rail(b, s_p, yp, yp + FINGER_W, ys + VDD_Y)
+    to_rail(b, s_n, yn, yn + FINGER_W, ys + RAIL_W)
     p1, p2 = strapped(b, d_p, yp, yp + FINGER_W)
     n1, n2 = strapped(b, d_n, yn, yn + FINGER_W)
     p1, p2 = min(p1, n1), max(p2, n2)
@@ -396,8 +242,8 @@ def build(path):
         gaps.append((xe - 0.7, xe + 0.7))
 
     # rails over the whole width; taps under them; n-well over the P rows
-    rail(b, ys, 0.0, block_w, "VSS", gaps)
-    rail(b, ys + VDD_Y, 0.0, block_w, "VDD12")
+    rail(b, ys, 0.0, block_w, gaps, to_metal5=True)
+    rail(b, ys + VDD_Y, 0.0, block_w)
     tap_len = snap(block_w - 2.0)
     b.pcell("ptap1", {"w": "1u", "l": f"{tap_len:.3f}u"}, 1.0 + tap_len, ys + TAP_OFS, 90)
     nw1, nw2 = slices[0]["x_en"] + 0.5, slices[-1]["out"]["x1"] + 1.5

@@ -34,88 +34,12 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+# the top cell and its drawing helpers, shared with the detector
+from plain_cell import PlainCell
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
-
-LAYERS = {
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-PIN = {"Metal5": (67, 2), "TopMetal1": (126, 2)}
-TEXT = {"Metal5": (67, 25), "TopMetal1": (126, 25)}
-
-# cut size, cut space, and the inset that gives both metals their enclosure
-CUTS = {
-    "Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05),
-    "Via3": (0.19, 0.22, 0.05), "Via4": (0.19, 0.22, 0.05),
-    "TopVia1": (0.42, 0.42, 0.42),  # TopMetal1 encloses TopVia1 by 0.42 (TV1.d)
-}
-STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("load_caps")
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2):
-    """One rectangle on a drawing layer."""
-    top.shapes(ly.layer(*LAYERS[layer])).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-
-
-def place(pcell, params, x, y):
-    """A kit PCell with its origin at (x, y)."""
-    cell = ly.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"load_caps.py: the kit has no PCell {pcell}")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
-
-
-def cuts(layer, x1, y1, x2, y2):
-    """Fill a box with as many cuts as fit inside its enclosure, centred."""
-    size, space, inset = (um(v) for v in CUTS[layer])
-    box = [um(x1) + inset, um(y1) + inset, um(x2) - inset, um(y2) - inset]
-    counts = [(box[2] - box[0] + space) // (size + space), (box[3] - box[1] + space) // (size + space)]
-    if layer.startswith("Via") and min(counts) > 3:
-        space = um(0.29)  # Vn.b1: arrays of more than 3 x 3 cuts
-        counts = [(box[2] - box[0] + space) // (size + space), (box[3] - box[1] + space) // (size + space)]
-    if min(counts) < 1:
-        raise SystemExit(f"load_caps.py: no room for {layer} in ({x1}, {y1}, {x2}, {y2})")
-    starts = []
-    for axis in (0, 1):
-        span = counts[axis] * size + (counts[axis] - 1) * space
-        slack = box[axis + 2] - box[axis] - span
-        starts.append(box[axis] + (slack // 2) // 5 * 5)  # 5 nm grid
-    shapes = top.shapes(ly.layer(*LAYERS[layer]))
-    for i in range(counts[0]):
-        for j in range(counts[1]):
-            x = starts[0] + i * (size + space)
-            y = starts[1] + j * (size + space)
-            shapes.insert(db.Box(x, y, x + size, y + size))
-
-
-def stack(x1, y1, x2, y2, low, high):
-    """Metal on every level from low to high over one box, with the cuts between."""
-    levels = STACK[STACK.index(low):STACK.index(high) + 1]
-    for metal in levels:
-        rect(metal, x1, y1, x2, y2)
-    for metal in levels[:-1]:
-        cuts(VIA_ABOVE[metal], x1, y1, x2, y2)
-
-
-def label(metal, x1, y1, x2, y2, name):
-    """A port: pin shape and text on the metal that carries the net."""
-    top.shapes(ly.layer(*PIN[metal])).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-    text = db.Text(name, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2)))
-    top.shapes(ly.layer(*TEXT[metal])).insert(text)
+cell = PlainCell("load_caps")
+ly = cell.ly
+rect, place, cuts, stack, label = cell.rect, cell.place, cell.cuts, cell.stack, cell.label
 
 
 def cmim(x, y, w, l):

@@ -831,18 +831,7 @@ def covered(points, start, floor):
     points = sorted(points)
     if not points[0][0] <= start <= points[-1][0]:
         raise DatasheetError(f"the path from {points[0][0]:g} to {points[-1][0]:g} does not hold {start:g}")
-    low, high = points[0][0], points[-1][0]
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 <= start <= x1 and min(y0, y1) < floor and \
-                (y0 if x1 == x0 else y0 + (y1 - y0) * (start - x0) / (x1 - x0)) < floor:
-            return None
-        if (y0 >= floor) != (y1 >= floor):
-            cross = x0 + (x1 - x0) * (y0 - floor) / (y0 - y1)
-            if y1 < floor and cross >= start:
-                high = min(high, cross)
-            elif y0 < floor and cross <= start:
-                low = max(low, cross)
-    return low, high
+    return next(((low, high) for low, high in level_spans(points, floor, True) if low <= start <= high), None)
 
 
 def moves_rows(sweeps, floor):

@@ -312,7 +312,9 @@ rails, and each prints the 1.2 V rail's error and the step that the model holds.
 ## 4. Layout
 
 The core is drawn, all but the coils: seven blocks with the kit's PCells, by one klayout.db script each
-(`layout/*.py`, explicit coordinates; `make layout` writes the GDS to `build/gds/`, none is committed). Each has
+(`layout/*.py`, explicit coordinates; `make layout` writes the GDS to `build/gds/`, none is committed); drv_last,
+drv_front and test_mux share their drawing helpers in `layout/lv_rows.py`, the detector and load_caps theirs in
+`layout/plain_cell.py`. Each has
 its own configuration of kind analog (`signoff/switch.toml`, `drv_last.toml`, `detector.toml`, `gate_bias.toml`,
 `drv_front.toml`, `test_mux.toml`, `load_caps.toml`): DRC in the kit's KLayout deck, LVS, extraction
 (capacitance only) and one row on the block alone. `signoff/anaverra.toml` simulates their extracted netlists in
@@ -378,7 +380,7 @@ The following table lists the folders.
 | folder | content |
 |---|---|
 | `circuit/` | block subcircuits; `coils/` holds generated coil models |
-| `layout/` | klayout.db scripts of the drawn blocks, and the picture writer |
+| `layout/` | klayout.db scripts of the drawn blocks, their two modules of shared drawing helpers, and the picture writer |
 | `benches/` | ngspice decks: `pa`, `idle`, `staircase`, `vswr`, `standby` and block benches; `logic/` holds pa_ctrl's reset test and its bench around the model |
 | `rtl/` | pa_ctrl, the mode sequencer (SystemVerilog) |
 | `model/` | the Verilog-A model of the PA |
