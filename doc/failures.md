@@ -487,3 +487,14 @@ Each entry gives what failed, its cause and its fix. Runs are schematic-level ng
 - **Cause:** the kit's PCell library writes each preprocessed module under the temporary folder by a fixed name and
   removes it after loading; another layout script loading at the same time removed it first.
 - **Fix:** the Makefile runs each layout script with a temporary folder of its own (TMPDIR).
+
+## 50. DRC: EN's strip too close to IN's plate in drv_last
+- **Failed:** drv_last, slices 0, 2 and 3: M1.e, EN's 0.37 um wide Metal1 strip over N on EN's gate contacts 0.20 um
+  from IN's Metal1 plate (2.9 um wide) over runs of 2.3 to 7.9 um (0.22 um needed), at (13.6, 86.35), (86.175, 86.35)
+  and (143.5, 86.35); slice 1's run is under 1 um. The sign-off DRC passed the block: the kit's M1.e check compares
+  Metal1 with its own wide part, and reports nothing where both lines are wide.
+- **Cause:** IN's plate was spaced from EN's strip by M1.b's 0.18 um space of narrow lines (with 20 nm to spare).
+- **Fix:** EN's strip ends 0.10 um over the gate contacts instead of 0.15 um, and IN's plate keeps its place,
+  0.25 um above (`M1_WIDE_SP` in `layout/drv_last.py`). The kit's KLayout deck with its full rule set (density
+  left out) finds no error in drv_last or drv_front, and a space check of Metal1 under 0.22 um beside lines over
+  0.3 um wide, over runs of more than 1 um, finds none in any of the seven drawn blocks.
