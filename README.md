@@ -62,7 +62,7 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit 1a34936 (`.ci/run` on a clean
+The figures below are from `signoff run signoff/anaverra.toml` in the CI run of commit 111e42e (`.ci/run` on a clean
 clone, 8 cores; SIGNOFF PASS: 63 of 63 rows, 7 of 7 faults caught). pa_ctrl acts in every whole-circuit run except `vswr` and `standby`, whose enables are PWL sources;
 every whole-circuit bench but `staircase` runs the full step, PWR = 3 (`standby` with every enable low). The
 transistor figures are on the extracted core: all seven drawn blocks (drv_front, drv_last, gate_bias, the switch,
@@ -79,7 +79,7 @@ says otherwise; the peak voltages and the 3:1 load are at the 0.88 V drain rail.
 | output power, dBm | >= 7 at tt, >= 5 | 10.36 | 7.24 | 9.30 | 12.51 | extracted core, `pa` |
 | drain efficiency, % | >= 30 at tt, >= 22 | 49.1 | 38.6 | 52.3 | 58.1 | extracted core, `pa` |
 | peak drain voltage at 0.88 V, V | <= 3.3 | 1.94 | 1.64 | 1.89 | 2.14 | extracted core, `pa` |
-| second harmonic at the load, dBc | <= -30 | -47.9 | -48.7 | -47.6 | -37.1 | extracted core, `pa` |
+| second harmonic at the load, dBc | <= -30 | -47.9 | -48.8 | -47.6 | -37.1 | extracted core, `pa` |
 | detector error, worst of 0.72/0.8/0.88 V, dB | <= 1.0 | 0.028 | 0.26 | 0.27 | 0.40 | extracted core, `pa` |
 | detector error, 10 mismatch samples at 0.72 and 0.88 V, dB | <= 1.0 | 0.12 | | | | extracted core, `pa` |
 | total DC power, mW | <= 70 at tt | 60.2 | | | | extracted core, `pa` |
@@ -110,16 +110,16 @@ run, are in the next table.
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
 | output power at 2.400 / 2.4835 GHz, dBm | >= 5 | 10.43 / 10.28 | 7.29 / 7.18 | 9.40 / 9.19 | 12.57 / 12.42 | extracted core, `pa` |
-| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -48.0 | -46.0 | -34.1 | extracted core, `pa` |
-| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.8 / -42.4 | -42.7 / -42.7 | -43.5 / -42.9 | -43.3 / -42.8 | extracted core, `pa` |
-| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -57.2 / -56.3 | -67.2 / -64.2 | -68.3 / -62.2 | -57.2 / -55.9 | extracted core, `pa` |
+| second harmonic at the band edges, worst, dBc | <= -30 | -45.0 | -47.9 | -46.0 | -34.0 | extracted core, `pa` |
+| third harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -42.8 / -42.4 | -42.9 / -42.7 | -43.6 / -42.9 | -43.3 / -42.7 | extracted core, `pa` |
+| fifth harmonic at 2.44 GHz / worst band edge, dBc | <= -35 | -57.2 / -56.4 | -65.7 / -64.2 | -66.7 / -62.2 | -57.6 / -55.9 | extracted core, `pa` |
 | drain efficiency, regression bound, % | >= 48 at tt, >= 38 | 49.1 | 38.6 | 52.3 | 58.1 | extracted core, `pa` |
 | drain at turn-on, gate through 0.65 V, V | <= 1.25 | 1.10 | 0.94 | 0.97 | 1.17 | extracted core, `pa` |
 | settling between two 20-cycle windows, dB | <= 0.05 | 0.002 | 0.021 | 0.026 | 0.000 | extracted core, `pa` |
 | switch V(D,S) over the run at 0.88 V, V | <= 3.0 | 1.94 | 1.64 | 1.89 | 2.14 | extracted core, `pa` |
-| switch V(D,G), worst slice gate, over the run at 0.88 V, V | <= 3.0 | 1.60 | 1.29 | 1.49 | 1.89 | extracted core, `pa` |
+| switch V(D,G), worst slice gate, over the run at 0.88 V, V | <= 3.0 | 1.60 | 1.29 | 1.48 | 1.89 | extracted core, `pa` |
 | switch V(D,S) after loss of drive at 0.88 V, low / high, V | <= 3.0 | 1.93 / 1.93 | 1.62 / 1.62 | 1.86 / 1.86 | 2.14 / 2.14 | extracted core, `idle` |
-| switch V(D,S) / V(D,G) into a 3:1 load, eight phases and three step segments, 0.88 V, V | <= 3.0 | 2.41 / 2.19 | 1.98 / 1.68 | 2.37 / 2.03 | 2.78 / 2.68 | extracted core, `vswr` |
+| switch V(D,S) / V(D,G) into a 3:1 load, eight phases and three step segments, 0.88 V, V | <= 3.0 | 2.41 / 2.19 | 1.98 / 1.68 | 2.36 / 2.03 | 2.78 / 2.68 | extracted core, `vswr` |
 | drain current in the worst 3:1 phase (315 degrees at every corner), mA | (printed) | 26.7 | 20.2 | 22.7 | 34.2 | extracted core, `vswr` |
 | standby current, EN low, CLK stopped, no RF, uA | <= 0.2 at tt, <= 20 at ss_hot | 0.085 | 0.25 | | | extracted core, `standby` |
 | output after the drive stops high, dBm | <= -40 | -128 | -144 | -134 | -134 | extracted core, `idle` |
@@ -127,7 +127,7 @@ run, are in the next table.
 | drv_last 20-80% edge in the driver chain, worst slice, ps | <= 65 | 37.6 | 54.5 | 50.4 | 26.5 | driver chain, gate_bias and switch extracted, `drv_edge` |
 | gate pull-down after loss of drive, worst slice, ns | <= 10 | 5.96 | 7.14 | 6.66 | 4.79 | driver chain, gate_bias and switch extracted, `bias_check` |
 | gate pull-down, 10 mismatch samples at tt, ns | <= 10 | 6.19 | | | | driver chain, gate_bias and switch extracted, `bias_check` |
-| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.22 / 0.30 | 1.26 / 3.50 | 2.47 / 5.13 | 1.09 / 1.13 | driver chain, gate_bias and switch extracted, `bias_check` |
+| slice 0's vbias / gate mean, least step against full step, mV | <= 20 | 0.22 / 0.30 | 1.26 / 3.51 | 2.45 / 5.09 | 1.10 / 1.13 | driver chain, gate_bias and switch extracted, `bias_check` |
 | switch current at 0.35 V gate and 3 V drain, mA | <= 0.1 | 0.002 | 0.008 | 0.000 | 0.001 | extracted switch, `switch_rc` |
 | network's second-harmonic rejection, 4.80-4.97 against 2.40-2.4835 GHz, dB | >= 21 | 31.9 | 31.1 | 32.3 | 23.1 | extracted load_caps and lumped coils, `load_net_ac` |
 | detector and mux error over 0.55-0.95 V peak, dB | <= 1.0 | 0.23 | 0.40 | 0.21 | 0.19 | extracted detector and test_mux, `det_transfer` |
@@ -163,13 +163,13 @@ the down pass; the up pass reads the same within 0.001 dB). An error is the esti
 | 1.2 V rail, mW | 38.0 / 20.9 / 14.4 / 11.0 | 28.0 / 15.6 / 10.7 / 8.2 | 28.2 / 15.7 / 10.8 / 8.2 | 49.4 / 27.2 / 18.7 / 14.3 |
 | total DC power, mW | 60.2 / 37.7 / 27.1 / 20.7 | 41.7 / 25.0 / 17.4 / 13.1 | 44.5 / 27.8 / 19.8 / 15.0 | 80.0 / 52.5 / 39.2 / 30.8 |
 | steps 3-2 / 2-1 / 1-0, dB | 2.13 / 2.29 / 2.21 | 2.95 / 2.80 / 2.49 | 2.25 / 2.39 / 2.31 | 1.45 / 1.70 / 1.83 |
-| span, dB | 6.63 | 8.24 | 6.95 | 4.99 |
+| span, dB | 6.63 | 8.24 | 6.95 | 4.98 |
 | V(D,S) / worst slice V(D,G) over the run, V | 1.77 / 1.59 | 1.37 / 1.19 | 1.58 / 1.38 | 2.14 / 1.97 |
-| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.40 / 1.41 / 1.59 | 1.13 / 1.03 / 1.08 / 1.19 | 1.17 / 1.17 / 1.24 / 1.38 | 1.87 / 1.80 / 1.82 / 1.97 |
+| V(D,G) on slices 0 / 1 / 2 / 3, V | 1.46 / 1.39 / 1.41 / 1.59 | 1.13 / 1.03 / 1.08 / 1.19 | 1.17 / 1.17 / 1.24 / 1.38 | 1.87 / 1.80 / 1.82 / 1.97 |
 | vbias of slices 1 to 3, lowest / highest over the three, V | -0.011 / 0.935 | -0.006 / 0.922 | -0.020 / 0.954 | -0.013 / 0.915 |
-| settling after the worst change, ns | 8.0 | 12.1 | 12.1 | 5.5 |
-| deepest dip after a change, dB | 0.35 | 0.38 | 0.46 | 0.21 |
-| detector estimate, steps 3 / 2 / 1 / 0, dBm | 10.41 / 8.29 / 6.08 / 4.09 | 7.55 / 4.79 / 2.53 / 0.94 | 9.56 / 7.24 / 4.94 / 2.85 | 12.14 / 10.80 / 9.13 / 7.34 |
+| settling after the worst change, ns | 8.4 | 12.1 | 12.1 | 5.5 |
+| deepest dip after a change, dB | 0.35 | 0.39 | 0.46 | 0.21 |
+| detector estimate, steps 3 / 2 / 1 / 0, dBm | 10.41 / 8.29 / 6.08 / 4.08 | 7.55 / 4.79 / 2.53 / 0.94 | 9.56 / 7.24 / 4.94 / 2.85 | 12.14 / 10.80 / 9.13 / 7.34 |
 | estimate's error, dB | +0.04 / +0.06 / +0.13 / +0.35 | +0.31 / +0.50 / +1.04 / +1.94 | +0.25 / +0.19 / +0.28 / +0.49 | -0.36 / -0.26 / -0.22 / -0.18 |
 | VREP at TEST, V | 0.6303 | 0.6260 | 0.6844 | 0.6280 |
 | held step | 2 | 3 | 3 | 1 |
@@ -192,7 +192,7 @@ going out reads 2.75 / 2.42 V (V(D,S) / V(D,G)), coming back in 2.78 / 2.68 V (t
 and the EN fall (BIAS_EN0 and slices 1 to 3 first, DRV_EN0 20 ns later) 2.75 / 2.40 V.
 
 The model holds the same step as the transistors at tt, ss_hot and ff_cold (2, 3 and 1) and one step lower at
-ss_cold (step 2 at 7.43 dBm in the model, where the transistors' step 2 gives 7.05 dBm with an estimate of 7.24 dBm,
+ss_cold (step 2 at 7.42 dBm in the model, where the transistors' step 2 gives 7.05 dBm with an estimate of 7.24 dBm,
 under T); listed in `signoff/pending` after three recorded attempts (design failures, entry 38).
 
 ### 2.2 Sign-off
@@ -204,25 +204,25 @@ netlists: DRC, LVS and one row each (in the same CI run: `front_load_edge` 71.0 
 against 10). The planted faults, each caught in the run above: the drawn switch's gate drop left off one of slice
 3's cells (LVS), slice 2's replica drawn with its gate off its drain (gate_bias's LVS), the hold-node resistor ten
 times too long (pulldown: 13.6 ns at ff_cold against 10; bias_core_pulldown: 12.2 ns at ss_hot), slice 1's series
-resistor drawn to slice 0's vbias (least_step_vbias: 172.4 mV at ss_cold against 2.47 mV), the trap capacitor
-drawn 30 um square instead of 21.5 um (model_agree_typ: 0.578 dB at tt against 0.168 dB), a Metal4 ground
+resistor drawn to slice 0's vbias (least_step_vbias: 172.4 mV at ss_cold against 2.45 mV), the trap capacitor
+drawn 30 um square instead of 21.5 um (model_agree_typ: 0.578 dB at tt against 0.167 dB), a Metal4 ground
 shield drawn under C2's bottom plates on MATCH (match_parasitic: 757 fF against at most 200), the trap coil taken from
 the pi coil's line (h2_reject: 19.0 to 19.9 dB against 23.1 dB or more), BIAS_EN raised with DRV_EN in pa_ctrl,
 PWR taken on a single sample, and the model's slice weights taken in reverse order (logic_bench). The datasheet (`doc/datasheet.md`) takes its tables and plots from that run (`make datasheet`),
-and the model's sweeps (`doc/model_sweeps.csv`) were written by `make sweeps MODEL_RUN=build/signoff/anaverra` from
-its fits.
+while the model's sweeps (`doc/model_sweeps.csv`, the datasheet's model curves) come from `make sweeps` on the
+model of commit b1d86bd and its fits, and have not been run again since.
 
-The CI run of commit 1a34936 on a clean clone beside the shared folder, with an empty HOME, took 21.5 minutes on 8
-cores (`make test` 1283 s: 295 pytest tests in 311 s, anaverra's rows 676 s and its faults 97 s; the seven block
-configurations about 2 minutes together, gate_bias's two faults 49 s of it) and ended SIGNOFF PASS on all eight
-configurations. The faults phase lasts as long as its longest fault, `trap_cap_size` (about 96 s: the model's
-fit and one pa run at tt); `bias_slice_shared` and `hold_resistor_long` take about 86 s and the logic and network
+The CI run of commit 111e42e on a clean clone beside the shared folder, with an empty HOME, took 19.6 minutes on 8
+cores (`make test` 1170 s: 295 pytest tests in 158 s, anaverra's rows 791 s and its faults 94 s; the seven block
+configurations about 2 minutes together, gate_bias's two faults 31 s of it) and ended SIGNOFF PASS on all eight
+configurations. The faults phase lasts as long as its longest fault, `trap_cap_size` (about 93 s: the model's
+fit and one pa run at tt); `bias_slice_shared` and `hold_resistor_long` take about 89 s and the logic and network
 faults under 10 s. anaverra's rows hold 44 runs of the pa bench (20 of them the
 detector's mismatch samples) and 8 whole-circuit pa runs in the model benches (one at the full step and one at the
-least step a corner; the least step's 4 are new), 16 idle runs, 4 vswr, 2 standby, 4 staircase and 14 bias_check
+least step a corner), 16 idle runs, 4 vswr, 2 standby, 4 staircase and 14 bias_check
 runs (10 of them mismatch samples).
-In that run a pa run took 32 to 67 s of wall time, a staircase run 138 to 248 s and each model bench about 77 s
-at tt, with the runs sharing 8 cores.
+In that run, by its files' times, a pa run took 41 to 67 s of wall time, a staircase run 165 to 285 s and a model
+bench 68 to 98 s, with the runs sharing 8 cores.
 
 The crossings in `doc/crossings.md` (`make crossings`, outside CI, three simulations at a time) are from commit
 e2ee666 on the sliced, regrouped extracted core with pa_ctrl in the run, and the staircase at each crossing from
